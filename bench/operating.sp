@@ -1,0 +1,107 @@
+onevane idle operating point from a settled transient
+.include $ROOT/circuit/onevane.sp
+
+* supplies
+vsup vcc 0 {vdd}
+vdig vdd_dig 0 {vdd_dig}
+
+* 100 ohm differential source and load
+vsp sp 0 dc 0
+vsn sn 0 dc 0
+rsp sp in_p 50
+rsn sn in_n 50
+rlp out_p 0 50
+rln out_n 0 50
+
+xdut in_p in_n out_p out_n vcc vdd_dig 0
++ ctl_i0 ctl_i1 ctl_i2 ctl_i3 ctl_i4 ctl_i5 ctl_i6 ctl_i7 ctl_i8
++ ctl_q0 ctl_q1 ctl_q2 ctl_q3 ctl_q4 ctl_q5 ctl_q6 ctl_q7 ctl_q8 onevane
+
+* state 0, the reset state, through a logic cell's output resistance
+vci0 di0 0 {vdd_dig*1}
+vci1 di1 0 0
+vci2 di2 0 0
+vci3 di3 0 {vdd_dig*1}
+vci4 di4 0 0
+vci5 di5 0 0
+vci6 di6 0 {vdd_dig*1}
+vci7 di7 0 0
+vci8 di8 0 0
+vcq0 dq0 0 0
+vcq1 dq1 0 0
+vcq2 dq2 0 {vdd_dig*1}
+vcq3 dq3 0 0
+vcq4 dq4 0 0
+vcq5 dq5 0 {vdd_dig*1}
+vcq6 dq6 0 0
+vcq7 dq7 0 0
+vcq8 dq8 0 {vdd_dig*1}
+rci0 di0 ctl_i0 1k
+rci1 di1 ctl_i1 1k
+rci2 di2 ctl_i2 1k
+rci3 di3 ctl_i3 1k
+rci4 di4 ctl_i4 1k
+rci5 di5 ctl_i5 1k
+rci6 di6 ctl_i6 1k
+rci7 di7 ctl_i7 1k
+rci8 di8 ctl_i8 1k
+rcq0 dq0 ctl_q0 1k
+rcq1 dq1 ctl_q1 1k
+rcq2 dq2 ctl_q2 1k
+rcq3 dq3 ctl_q3 1k
+rcq4 dq4 ctl_q4 1k
+rcq5 dq5 ctl_q5 1k
+rcq6 dq6 ctl_q6 1k
+rcq7 dq7 ctl_q7 1k
+rcq8 dq8 ctl_q8 1k
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option noinit
+
+tran 1n 200n
+let icc = -i(vsup)
+let idig = -i(vdig)
+let vdig = v(vdd_dig)
+wrdata supply.txt vcc icc vdig idig
+let vce_steer_sum_p_i_p = v(xdut.sum_p) - v(xdut.i_p)
+let vce_steer_sum_p_i_n = v(xdut.sum_p) - v(xdut.i_n)
+let vce_steer_sum_p_q_p = v(xdut.sum_p) - v(xdut.q_p)
+let vce_steer_sum_p_q_n = v(xdut.sum_p) - v(xdut.q_n)
+let vce_steer_sum_n_i_p = v(xdut.sum_n) - v(xdut.i_p)
+let vce_steer_sum_n_i_n = v(xdut.sum_n) - v(xdut.i_n)
+let vce_steer_sum_n_q_p = v(xdut.sum_n) - v(xdut.q_p)
+let vce_steer_sum_n_q_n = v(xdut.sum_n) - v(xdut.q_n)
+let vce_steer_vcc_i_p = v(vcc) - v(xdut.i_p)
+let vce_steer_vcc_i_n = v(vcc) - v(xdut.i_n)
+let vce_steer_vcc_q_p = v(vcc) - v(xdut.q_p)
+let vce_steer_vcc_q_n = v(vcc) - v(xdut.q_n)
+let vce_input_ip = v(xdut.i_p) - v(xdut.xgm.e_p)
+let vce_input_qp = v(xdut.qa_p) - v(xdut.xgm.e_p)
+let vce_input_in = v(xdut.i_n) - v(xdut.xgm.e_n)
+let vce_input_qn = v(xdut.qa_n) - v(xdut.xgm.e_n)
+let vce_input_tail1 = v(xdut.xgm.tail) - v(xdut.xgm.t1)
+let vce_input_tail2 = v(xdut.xgm.tail) - v(xdut.xgm.t2)
+let vce_input_tail3 = v(xdut.xgm.tail) - v(xdut.xgm.t3)
+let vce_input_tail4 = v(xdut.xgm.tail) - v(xdut.xgm.t4)
+let vce_output_p = v(xdut.xout.o_p) - v(xdut.xout.e_p)
+let vce_output_n = v(xdut.xout.o_n) - v(xdut.xout.e_n)
+let vce_output_tail1 = v(xdut.xout.tail) - v(xdut.xout.t1)
+let vce_output_tail2 = v(xdut.xout.tail) - v(xdut.xout.t2)
+let vce_output_tail3 = v(xdut.xout.tail) - v(xdut.xout.t3)
+let vce_output_tail4 = v(xdut.xout.tail) - v(xdut.xout.t4)
+let vce_output_tail5 = v(xdut.xout.tail) - v(xdut.xout.t5)
+let vce_output_tail6 = v(xdut.xout.tail) - v(xdut.xout.t6)
+let vce_output_tail7 = v(xdut.xout.tail) - v(xdut.xout.t7)
+let vce_output_tail8 = v(xdut.xout.tail) - v(xdut.xout.t8)
+wrdata vce.txt vce_steer_sum_p_i_p vce_steer_sum_p_i_n vce_steer_sum_p_q_p vce_steer_sum_p_q_n vce_steer_sum_n_i_p vce_steer_sum_n_i_n vce_steer_sum_n_q_p vce_steer_sum_n_q_n vce_steer_vcc_i_p vce_steer_vcc_i_n vce_steer_vcc_q_p vce_steer_vcc_q_n vce_input_ip vce_input_qp vce_input_in vce_input_qn vce_input_tail1 vce_input_tail2 vce_input_tail3 vce_input_tail4 vce_output_p vce_output_n vce_output_tail1 vce_output_tail2 vce_output_tail3 vce_output_tail4 vce_output_tail5 vce_output_tail6 vce_output_tail7 vce_output_tail8
+let vbc_input_p = v(xdut.xgm.b_p) - v(xdut.i_p)
+let vbc_input_n = v(xdut.xgm.b_n) - v(xdut.i_n)
+let vb_on = v(xdut.vb_on)
+let vb_off = v(xdut.vb_off)
+wrdata rails.txt vcc vb_on vb_off vbc_input_p vbc_input_n
+.endc
+.end

@@ -1,0 +1,295 @@
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import skrf
+
+from measure import spicedata, stability, tone, vectorsum, waveform
+from measure.spicedata import MeasureError
+
+STATES = 16
+SPARAM_FREQUENCIES = (57e9, 60e9, 64e9)
+FREQUENCY_SLACK = 1e6
+SETTLE_TOLERANCE = 5e-3
+
+
+def note(text):
+    print(text)
+
+
+def complex_vector(data, name, path):
+    if not np.iscomplexobj(data[name]):
+        raise MeasureError(f"{path}: vector {name} is real where a complex one is needed")
+    return data[name]
+
+
+def frequency_index(frequency, target, path):
+    index = int(np.argmin(np.abs(frequency - target)))
+    if abs(frequency[index] - target) > FREQUENCY_SLACK:
+        raise MeasureError(f"{path}: no point within 1 MHz of {target / 1e9:g} GHz")
+    return index
+
+
+def state_files(directory, prefix):
+    paths = [directory / f"{prefix}_{state}.txt" for state in range(STATES)]
+    missing = [path.name for path in paths if not path.is_file()]
+    if missing:
+        raise MeasureError(f"{directory}: {', '.join(missing)} missing, and all {STATES} states are needed")
+    return paths
+
+
+def named_files(directory, prefix):
+    runs = {}
+    for path in sorted(directory.glob(f"{prefix}_*.txt")):
+        name = path.stem[len(prefix) + 1:]
+        if not re.fullmatch(r"\w+", name):
+            raise MeasureError(f"{path}: '{name}' cannot be part of a figure name")
+        runs[name] = path
+    return runs
+
+
+def tones(data, frequency, start, stop, where):
+    try:
+        source = tone.phasor(data["time"], data["vsrc"], frequency, start, stop)
+        output = tone.phasor(data["time"], data["vout"], frequency, start, stop)
+    except MeasureError as error:
+        raise MeasureError(f"{where}: {error}") from None
+    if source == 0:
+        raise MeasureError(f"{where}: no tone in vsrc")
+    return source, output
+
+
+# benches
+
+def sparam(directory, options):
+    s21 = {target: [] for target in SPARAM_FREQUENCIES}
+    for path in state_files(directory, "s21"):
+        data = spicedata.read(path, ("frequency", "s21"))
+        response = complex_vector(data, "s21", path)
+        for target in SPARAM_FREQUENCIES:
+            s21[target].append(response[frequency_index(data["frequency"], target, path)])
+    s21 = {target: np.array(values) for target, values in s21.items()}
+
+    centre = s21[60e9]
+    figures = {f"phase_rms_{target / 1e9:.0f}_deg": vectorsum.phase_rms(values) for target, values in s21.items()}
+    figures["gain_rms_60_db"] = vectorsum.gain_rms(centre)
+    figures["gain_avg_60_db"] = vectorsum.gain_average(centre)
+    figures["iq_phase_60_deg"] = vectorsum.iq_phase(centre[0], centre[4])
+    figures["iq_gain_60_db"] = vectorsum.iq_gain(centre[0], centre[4])
+    return figures
+
+
+def rf_stability(directory, options):
+    networks = []
+    for forward_path, reverse_path in zip(state_files(directory, "fwd"), state_files(directory, "rev")):
+        forward = spicedata.read(forward_path, ("frequency", "s11", "s21"))
+        reverse = spicedata.read(reverse_path, ("frequency", "s12", "s22"))
+        frequency = forward["frequency"]
+        if len(frequency) != len(reverse["frequency"]) or not np.allclose(frequency, reverse["frequency"], rtol=1e-9, atol=0):
+            raise MeasureError(f"{forward_path.name} and {reverse_path.name} hold different frequencies")
+
+        s = np.empty((len(frequency), 2, 2), dtype=complex)
+        s[:, 0, 0] = complex_vector(forward, "s11", forward_path)
+        s[:, 1, 0] = complex_vector(forward, "s21", forward_path)
+        s[:, 0, 1] = complex_vector(reverse, "s12", reverse_path)
+        s[:, 1, 1] = complex_vector(reverse, "s22", reverse_path)
+        networks.append(skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"), s=s, z0=100))
+    return {"mu_min": stability.mu_min(networks)}
+
+
+def compression(directory, options):
+    runs = named_files(directory, "tone")
+    if not runs:
+        raise MeasureError(f"{directory}: no tone_N.txt")
+    if sorted(runs) != sorted(str(level) for level in range(len(runs))):
+        raise MeasureError(f"{directory}: tone files must be numbered from 0 without a gap (found {', '.join(sorted(runs))})")
+
+    power_in, gain = [], []
+    for level in range(len(runs)):
+        path = runs[str(level)]
+        data = spicedata.read(path, ("time", "vsrc", "vout"))
+        source, output = tones(data, options.freq, data["time"][-1] - options.fit, data["time"][-1], path)
+        power_in.append(tone.power_in_dbm(source))
+        gain.append(tone.power_out_dbm(output) - power_in[-1])
+    return {"p1db_in_dbm": tone.p1db_in(power_in, gain)}
+
+
+def operating(directory, options):
+    supply = spicedata.read(directory / "supply.txt", ("time", "vcc", "icc", "vdig", "idig"))
+    power = waveform.supply_power_mw(supply["time"], supply["vcc"], supply["icc"], supply["vdig"], supply["idig"])
+
+    vce = spicedata.read(directory / "vce.txt", ("time",))
+    devices = {name: values for name, values in vce.items() if name != "time"}
+    strays = [name for name in devices if not name.startswith("vce_")]
+    if strays or not devices:
+        raise MeasureError(f"{directory / 'vce.txt'}: every vector but time must be a vce_NAME (found {', '.join(vce)})")
+    device, highest = waveform.vce_max(vce["time"], devices)
+    note(f"highest Vce in {device}")
+
+    rails = spicedata.read(directory / "rails.txt", ("time", "vcc", "vb_on", "vb_off"))
+    return {
+        "power_mw": power,
+        "vce_max_v": highest,
+        "vb_on_drop_v": waveform.rail_drop(rails["vcc"], rails["vb_on"]),
+        "vb_off_drop_v": waveform.rail_drop(rails["vcc"], rails["vb_off"]),
+    }
+
+
+def function(directory, options):
+    if options.states < STATES:
+        raise MeasureError(f"--states {options.states} is fewer than the {STATES} states")
+    if not options.fit <= options.tone <= options.hold:
+        raise MeasureError("the fit must lie within the tone, and the tone within the hold")
+    path = directory / "function.txt"
+    data = spicedata.read(path, ("time", "vsrc", "vout"))
+
+    s21 = []
+    for state in range(options.states):
+        end = options.t0 + (state + 1) * options.hold
+        source, output = tones(data, options.freq, end - options.fit, end, f"{path}, state {state}")
+        s21.append(2 * output / source)
+    s21 = np.array(s21)
+    figures = {
+        "states_in_place": vectorsum.states_in_place(s21),
+        "phase_rms_function_deg": vectorsum.phase_rms(s21),
+    }
+
+    if options.strobe is None:
+        note("base settling not measured, because no strobe time was given")
+    else:
+        path = directory / "settle.txt"
+        settle = spicedata.read(path, ("time", "base"))
+        try:
+            settling = waveform.settling_time(settle["time"], settle["base"], options.strobe, SETTLE_TOLERANCE)
+        except MeasureError as error:
+            raise MeasureError(f"{path}: {error}") from None
+        figures["base_settle_ns"] = settling * 1e9
+    return figures
+
+
+def startup(directory, options):
+    path = directory / "workpoint.txt"
+    workpoint = spicedata.read(path, ("vr",))["vr"]
+    if len(workpoint) != 1:
+        raise MeasureError(f"{path}: {len(workpoint)} rows where the working point is one")
+
+    runs = named_files(directory, "startup")
+    if not runs:
+        raise MeasureError(f"{directory}: no startup_NAME.txt")
+    ratios = {}
+    for name, path in runs.items():
+        try:
+            ratios[name] = waveform.startup_ratio(spicedata.read(path, ("time", "vr"))["vr"], workpoint[0])
+        except MeasureError as error:
+            raise MeasureError(f"{path}: {error}") from None
+
+    figures = {"ref_ratio": waveform.worst_ratio(list(ratios.values()))}
+    figures.update({f"ref_ratio_{name}": ratio for name, ratio in ratios.items()})
+    return figures
+
+
+def loop_stability(directory, options):
+    loops = named_files(directory, "loop")
+    cores = named_files(directory, "core")
+    if not loops:
+        raise MeasureError(f"{directory}: no loop_NAME.txt")
+    if not cores:
+        raise MeasureError(f"{directory}: no core_NAME.txt")
+
+    margins = {}
+    for name, path in loops.items():
+        data = spicedata.read(path, ("frequency", "t"))
+        t = complex_vector(data, "t", path)
+        if abs(t[-1]) >= 1:
+            raise MeasureError(f"{path}: |T| is still {abs(t[-1]):.3g} at the highest frequency, so a crossing may lie beyond the sweep")
+        try:
+            margins[name] = stability.phase_margin(data["frequency"], t)
+        except MeasureError as error:
+            raise MeasureError(f"{path}: {error}") from None
+        if margins[name] is None:
+            note(f"loop {name} never falls through 0 dB, so it has no phase margin and is left out of phase_margin_deg")
+
+    least = stability.least_margin(margins.values())
+    if least is None:
+        raise MeasureError(f"{directory}: no loop_NAME.txt crosses 0 dB, so there is no phase margin")
+    figures = {"phase_margin_deg": least}
+    figures.update({f"pm_{name}": margin for name, margin in margins.items() if margin is not None})
+
+    gains = []
+    for path in cores.values():
+        gains.append(stability.gain_max(complex_vector(spicedata.read(path, ("frequency", "t")), "t", path)))
+    figures["core_gain_max"] = max(gains)
+    return figures
+
+
+BENCHES = {
+    "sparam": sparam,
+    "rf_stability": rf_stability,
+    "compression": compression,
+    "operating": operating,
+    "function": function,
+    "startup": startup,
+    "stability": loop_stability,
+}
+
+
+def positive(text):
+    value = float(text)
+    if not value > 0:
+        raise argparse.ArgumentTypeError(f"{text} is not a positive number")
+    return value
+
+
+def parse(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m measure.post")
+    common = argparse.ArgumentParser(add_help=False)
+    common.add_argument("--dir", type=Path, help="run folder (default $SIGNOFF_DIR)")
+    benches = parser.add_subparsers(dest="bench", required=True, metavar="BENCH")
+    parsers = {name: benches.add_parser(name, parents=[common]) for name in BENCHES}
+
+    parsers["compression"].add_argument("--freq", type=positive, default=60e9)
+    parsers["compression"].add_argument("--fit", type=positive, required=True, help="seconds at the end of each tone file")
+
+    function_parser = parsers["function"]
+    function_parser.add_argument("--t0", type=float, required=True, help="start of state 0 (s)")
+    function_parser.add_argument("--hold", type=positive, default=20e-9)
+    function_parser.add_argument("--tone", type=positive, default=0.5e-9)
+    function_parser.add_argument("--fit", type=positive, default=0.3e-9)
+    function_parser.add_argument("--states", type=int, default=STATES)
+    function_parser.add_argument("--freq", type=positive, default=60e9)
+    function_parser.add_argument("--strobe", type=float, help="strobe time for the base settling (s)")
+    return parser.parse_args(argv)
+
+
+def run_folder(directory):
+    if directory is None:
+        if not os.environ.get("SIGNOFF_DIR"):
+            raise MeasureError("no --dir given and SIGNOFF_DIR is not set")
+        directory = Path(os.environ["SIGNOFF_DIR"])
+    if not directory.is_dir():
+        raise MeasureError(f"{directory}: no such folder")
+    return directory
+
+
+def main(argv=None):
+    options = parse(argv)
+    try:
+        figures = BENCHES[options.bench](run_folder(options.dir), options)
+        for name, value in figures.items():
+            if not math.isfinite(value):
+                raise MeasureError(f"{name} came out as {value}")
+    except MeasureError as error:
+        print(f"measure.post {options.bench}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,48 @@
+import numpy as np
+
+from measure.spicedata import MeasureError
+
+
+def mu(network):
+    s11 = network.s[:, 0, 0]
+    s12 = network.s[:, 0, 1]
+    s21 = network.s[:, 1, 0]
+    s22 = network.s[:, 1, 1]
+    delta = s11 * s22 - s12 * s21
+    return (1 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21))
+
+
+def mu_min(networks):
+    return float(min(np.min(mu(network)) for network in networks))
+
+
+def phase_margins(frequency, t):
+    frequency = np.asarray(frequency, dtype=float)
+    t = np.asarray(t)
+    if len(frequency) < 2 or np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise MeasureError("loop gain needs two or more positive, rising frequencies")
+    with np.errstate(divide="ignore"):
+        level = np.log(np.abs(t))
+    phase = np.degrees(np.unwrap(np.angle(t)))
+
+    # falling crossings only, phase interpolated linearly in log |T|
+    margins = []
+    for index in np.flatnonzero((level[:-1] >= 0) & (level[1:] < 0)):
+        fraction = level[index] / (level[index] - level[index + 1])
+        crossing = phase[index] + fraction * (phase[index + 1] - phase[index])
+        margins.append(float(180.0 + crossing))
+    return margins
+
+
+def phase_margin(frequency, t):
+    margins = phase_margins(frequency, t)
+    return min(margins) if margins else None
+
+
+def least_margin(margins):
+    found = [margin for margin in margins if margin is not None]
+    return min(found) if found else None
+
+
+def gain_max(t):
+    return float(np.max(np.abs(t)))
