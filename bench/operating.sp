@@ -97,7 +97,13 @@ let vce_output_tail5 = v(xdut.xout.tail) - v(xdut.xout.t5)
 let vce_output_tail6 = v(xdut.xout.tail) - v(xdut.xout.t6)
 let vce_output_tail7 = v(xdut.xout.tail) - v(xdut.xout.t7)
 let vce_output_tail8 = v(xdut.xout.tail) - v(xdut.xout.t8)
-wrdata vce.txt vce_steer_sum_p_i_p vce_steer_sum_p_i_n vce_steer_sum_p_q_p vce_steer_sum_p_q_n vce_steer_sum_n_i_p vce_steer_sum_n_i_n vce_steer_sum_n_q_p vce_steer_sum_n_q_n vce_steer_vcc_i_p vce_steer_vcc_i_n vce_steer_vcc_q_p vce_steer_vcc_q_n vce_input_ip vce_input_qp vce_input_in vce_input_qn vce_input_tail1 vce_input_tail2 vce_input_tail3 vce_input_tail4 vce_output_p vce_output_n vce_output_tail1 vce_output_tail2 vce_output_tail3 vce_output_tail4 vce_output_tail5 vce_output_tail6 vce_output_tail7 vce_output_tail8
+let vce_bias_core_unit = v(xdut.xbias.base)
+let vce_bias_core_ratio = v(xdut.xbias.xcore.drop) - v(xdut.xbias.ptat_top)
+let vce_bias_copy = v(xdut.xbias.drop) - v(xdut.xbias.copy)
+let vce_bias_cascode = v(xdut.xbias.top) - v(xdut.xbias.xtail.mid)
+let vce_bias_replica = v(xdut.xbias.xtail.mid) - v(xdut.xbias.xtail.emit)
+let vce_bias_helper = v(xdut.xbias.xtail.drop) - v(xdut.vb_tail)
+wrdata vce.txt vce_bias_core_unit vce_bias_core_ratio vce_bias_copy vce_bias_cascode vce_bias_replica vce_bias_helper vce_steer_sum_p_i_p vce_steer_sum_p_i_n vce_steer_sum_p_q_p vce_steer_sum_p_q_n vce_steer_sum_n_i_p vce_steer_sum_n_i_n vce_steer_sum_n_q_p vce_steer_sum_n_q_n vce_steer_vcc_i_p vce_steer_vcc_i_n vce_steer_vcc_q_p vce_steer_vcc_q_n vce_input_ip vce_input_qp vce_input_in vce_input_qn vce_input_tail1 vce_input_tail2 vce_input_tail3 vce_input_tail4 vce_output_p vce_output_n vce_output_tail1 vce_output_tail2 vce_output_tail3 vce_output_tail4 vce_output_tail5 vce_output_tail6 vce_output_tail7 vce_output_tail8
 let vbc_input_p = v(xdut.xgm.b_p) - v(xdut.i_p)
 let vbc_input_n = v(xdut.xgm.b_n) - v(xdut.i_n)
 let vb_on = v(xdut.vb_on)

@@ -1,6 +1,6 @@
 * degenerated input pair with split collectors
 * each side is two nx = 1 devices with common base and emitter, one collector to the
-* i path and one to the q path, so each half carries i_h = 0.75 ma.
+* i path and one to the q path, so each half carries i_h = 1 ma.
 .subckt input_gm in_p in_n i_p i_n q_p q_n vcc gnd vb_in vb_tail
 
 * coupling, 0.6 pf is -4.4j ohm at 60 ghz
@@ -10,7 +10,7 @@ xcc_n in_n b_n cap_cmim w=20u l=20u
 * termination, 100 ohm differential
 xrt b_p b_n gnd rppd w=2u l=0.5u
 
-* base bias, high against the termination
+* base bias, 2.2 kohm is high against the termination
 xrb_p vb_in b_p gnd rppd w=0.5u l=4u
 xrb_n vb_in b_n gnd rppd w=0.5u l=4u
 
@@ -20,7 +20,8 @@ xq_qp q_p b_p e_p gnd npn13G2 Nx=1
 xq_in i_n b_n e_n gnd npn13G2 Nx=1
 xq_qn q_n b_n e_n gnd npn13G2 Nx=1
 
-* degeneration, 27 ohm external plus 14 ohm of emitter resistance
+* degeneration, 11 ohm external plus 14 ohm of emitter resistance a side
+* sized for p1db near -9 dbm with the matched input, 5 db above the limit
 xre_p e_p tail gnd rsil w=1u l=0.5u
 xre_n e_n tail gnd rsil w=1u l=0.5u
 

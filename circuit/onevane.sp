@@ -5,9 +5,6 @@
 + ctl_i0 ctl_i1 ctl_i2 ctl_i3 ctl_i4 ctl_i5 ctl_i6 ctl_i7 ctl_i8
 + ctl_q0 ctl_q1 ctl_q2 ctl_q3 ctl_q4 ctl_q5 ctl_q6 ctl_q7 ctl_q8
 
-* bias
-xbias vcc gnd vb_tail vb_in vb_on vb_off bias
-
 * input pair and quarter-wave section
 xgm in_p in_n i_p i_n qa_p qa_n vcc gnd vb_in vb_tail input_gm
 xqw qa_p qa_n q_p q_n gnd quarter_wave
@@ -44,6 +41,12 @@ xdq8 ctl_q8 bq8 vb_on vb_off vcc vdd_dig gnd base_driver
 
 * output stage
 xout sum_p sum_n out_p out_n vcc gnd vb_on vb_tail output_stage
+
+* bias, placed after every other npn13G2
+* ngspice evaluates the instances in reverse order, and a selft = 0 device takes the
+* temperature rise of the device evaluated just before it, so the bias block's fixed
+* dtemp devices must come last.
+xbias vcc gnd vb_tail vb_in vb_on vb_off bias
 
 * estimated wire loads
 cw_ip i_p gnd 6f

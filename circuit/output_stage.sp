@@ -1,18 +1,21 @@
 * sum-node load and degenerated common-emitter output pair
 .subckt output_stage sum_p sum_n out_p out_n vcc gnd vb_on vb_tail
 
-* sum-node load: resonates the 16 collectors on each node, no dc drop
+* sum-node load: 90 ph resonates the 16 collectors and the output base on each node,
+* with no dc drop. the output base is the main load, so the sum resistor is only a
+* 1.1 kohm damper and most of the steered current reaches the base.
 xls_p sum_p vcc gnd inductor l=90p cpar=4f
 xls_n sum_n vcc gnd inductor l=90p cpar=4f
 xrs sum_p sum_n gnd rppd w=0.5u l=1.8u
 
-* coupling to the output bases
+* coupling to the output bases, 0.6 pf
 xcb_p sum_p g_p cap_cmim w=20u l=20u
 xcb_n sum_n g_n cap_cmim w=20u l=20u
 xrg_p vb_on g_p gnd rppd w=0.5u l=6u
 xrg_n vb_on g_n gnd rppd w=0.5u l=6u
 
 * common-emitter pair, nx = 4 at 4 ma is close to peak ft
+* 10 ohm degeneration keeps the stage 3 db above its drive at the input p1db
 xq_p o_p g_p e_p gnd npn13G2 Nx=4
 xq_n o_n g_n e_n gnd npn13G2 Nx=4
 xre_p e_p tail gnd rsil w=1u l=0.3u
@@ -36,13 +39,13 @@ xrt6 t6 gnd gnd rppd w=2u l=0.5u
 xrt7 t7 gnd gnd rppd w=2u l=0.5u
 xrt8 t8 gnd gnd rppd w=2u l=0.5u
 
-* collector load and back termination, 50 ohm a side
+* collector load and back termination, 67 ohm a side
 xlo_p o_p vcc gnd inductor l=150p cpar=4f
 xlo_n o_n vcc gnd inductor l=150p cpar=4f
 xro_p o_p vcc gnd rppd w=2u l=0.25u
 xro_n o_n vcc gnd rppd w=2u l=0.25u
 
-* output coupling
+* output coupling, 0.6 pf
 xco_p o_p out_p cap_cmim w=20u l=20u
 xco_n o_n out_n cap_cmim w=20u l=20u
 .ends output_stage

@@ -1,10 +1,11 @@
 * lumped c-l-c pi section per side, 90 degrees at 60 ghz
-* z0 = sqrt(l/c) is set to the simulated real part of the common-base emitter load
-* at 60 ghz (about 43 ohm at i_h = 0.75 ma); l = z0/w, c = 1/(w z0). the end capacitors
-* are trimmed by the collector and wire capacitance that sits on the same nodes.
+* the common-base emitter load is 37.5 ohm real at 60 ghz (simulated, i_h = 1 ma, node
+* resonated by the shunt inductor). l and c start from z0 = 37.5 ohm and were then set by
+* the sparam bench so that state 4 over state 0 is 0 db and 90 degrees at 60 ghz, because
+* the collector, wire and inductor capacitance on the end nodes adds to c.
 .subckt quarter_wave a_p a_n b_p b_n gnd
 
-* positive side
+* positive side, 55 ff and 105 ph (44 ohm)
 xc_ap a_p gnd cap_cmim w=5.8u l=5.8u
 xl_p a_p b_p gnd inductor l=105p cpar=4f
 xc_bp b_p gnd cap_cmim w=5.8u l=5.8u

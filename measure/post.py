@@ -130,12 +130,14 @@ def operating(directory, options):
     device, highest = waveform.vce_max(vce["time"], devices)
     note(f"highest Vce in {device}")
 
-    rails = spicedata.read(directory / "rails.txt", ("time", "vcc", "vb_on", "vb_off"))
+    rails = spicedata.read(directory / "rails.txt", ("time", "vcc", "vb_on", "vb_off", "vbc_input_p", "vbc_input_n"))
+    _, forward = waveform.vce_max(rails["time"], {side: rails[side] for side in ("vbc_input_p", "vbc_input_n")})
     return {
         "power_mw": power,
         "vce_max_v": highest,
         "vb_on_drop_v": waveform.rail_drop(rails["vcc"], rails["vb_on"]),
         "vb_off_drop_v": waveform.rail_drop(rails["vcc"], rails["vb_off"]),
+        "vbc_input_max_v": forward,
     }
 
 

@@ -156,14 +156,16 @@ def operating_files(directory, icc=12e-3):
     first = np.where(time < 1e-6, 1.9, 1.31)
     second = np.full_like(time, 1.36)
     write(directory / "vce.txt", [("time", time), ("vce_xgm.q1", first), ("vce_xout.q2", second)])
-    write(directory / "rails.txt", [("time", time), ("vcc", 2.5 * ones), ("vb_on", 2.03 * ones), ("vb_off", 1.68 * ones)])
+    write(directory / "rails.txt", [("time", time), ("vcc", 2.5 * ones), ("vb_on", 2.03 * ones), ("vb_off", 1.68 * ones),
+                                    ("vbc_input_p", 0.12 * ones), ("vbc_input_n", np.where(time < 1e-6, 0.4, -0.05))])
 
 
 def test_operating(capsys, tmp_path):
     operating_files(tmp_path)
     code, figures, _ = run(capsys, "operating", tmp_path)
     assert code == 0
-    assert figures == pytest.approx({"power_mw": 30.12, "vce_max_v": 1.36, "vb_on_drop_v": 0.47, "vb_off_drop_v": 0.82})
+    assert figures == pytest.approx({"power_mw": 30.12, "vce_max_v": 1.36, "vb_on_drop_v": 0.47, "vb_off_drop_v": 0.82,
+                                "vbc_input_max_v": 0.12})
 
 
 def test_operating_failures(capsys, tmp_path):
