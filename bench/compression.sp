@@ -55,22 +55,24 @@ rcq6 dq6 ctl_q6 1k
 rcq7 dq7 ctl_q7 1k
 rcq8 dq8 ctl_q8 1k
 
-.options method=gear reltol=1e-4
+.options method=trap reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option noinit
 
-* available power -24 to -2 dbm in 1 db steps, 100 ohm differential source
+* available power -24 to -2 dbm in 2 db steps, 100 ohm differential source
+* trapezoidal integration at 0.5 ps keeps the 60 ghz tone within 0.1 db of the ac gain,
+* where gear integration needs 0.2 ps
 let step = 0
-while step < 23
-  let pin_dbm = -24 + step
+while step < 12
+  let pin_dbm = -24 + 2 * step
   let amplitude = sqrt(8 * 100 * 1e-3 * 10^(pin_dbm / 10)) / 2
   let negative = -amplitude
   alter @vsp[sin] = [ 0 $&amplitude 60e9 ]
   alter @vsn[sin] = [ 0 $&negative 60e9 ]
-  tran 0.2p 400p 0 0.2p
+  tran 0.5p 300p 0 0.5p
   let vsrc = v(sp) - v(sn)
   let vout = v(out_p) - v(out_n)
   wrdata tone_{$&step}.txt vsrc vout

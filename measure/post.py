@@ -144,14 +144,14 @@ def operating(directory, options):
 def function(directory, options):
     if options.states < STATES:
         raise MeasureError(f"--states {options.states} is fewer than the {STATES} states")
-    if not options.fit <= options.tone <= options.hold:
+    if not options.fit + options.guard <= options.tone <= options.hold:
         raise MeasureError("the fit must lie within the tone, and the tone within the hold")
     path = directory / "function.txt"
     data = spicedata.read(path, ("time", "vsrc", "vout"))
 
     s21 = []
     for state in range(options.states):
-        end = options.t0 + (state + 1) * options.hold
+        end = options.t0 + (state + 1) * options.hold - options.guard
         source, output = tones(data, options.freq, end - options.fit, end, f"{path}, state {state}")
         s21.append(2 * output / source)
     s21 = np.array(s21)
@@ -261,6 +261,7 @@ def parse(argv):
     function_parser.add_argument("--hold", type=positive, default=20e-9)
     function_parser.add_argument("--tone", type=positive, default=0.5e-9)
     function_parser.add_argument("--fit", type=positive, default=0.3e-9)
+    function_parser.add_argument("--guard", type=float, default=0.0, help="end of the fit before the end of each state (s)")
     function_parser.add_argument("--states", type=int, default=STATES)
     function_parser.add_argument("--freq", type=positive, default=60e9)
     function_parser.add_argument("--strobe", type=float, help="strobe time for the base settling (s)")

@@ -186,14 +186,16 @@ def test_operating_failures(capsys, tmp_path):
 
 # function
 
-def function_files(directory, errors, t0=5e-9, hold=20e-9, emf=0.02):
+def function_files(directory, errors, t0=5e-9, hold=20e-9, emf=0.02, tail=0.0):
     # sparse while a state settles, 1 ps steps while its tone runs
     time, phase = [np.linspace(0, t0, 5)], [np.zeros(5)]
     for state, error in enumerate(errors):
         start = t0 + state * hold
         held = np.concatenate([np.linspace(start, start + hold - 0.6e-9, 4)[1:], np.linspace(start + hold - 0.5e-9, start + hold, 501)])
         time.append(held)
-        phase.append(np.full(len(held), np.radians(-40 - 22.5 * state + error)))
+        # the last 50 ps of odd states carry a wrong phase where a tail is asked for
+        wrong = np.where(held > start + hold - 50e-12, tail * (state % 2), 0.0)
+        phase.append(np.radians(-40 - 22.5 * state + error + wrong))
     time, phase = np.concatenate(time), np.concatenate(phase)
     write(directory / "function.txt", [("time", time), ("vsrc", emf * np.cos(OMEGA * time)), ("vout", 0.012 * np.cos(OMEGA * time + phase))])
 
@@ -218,6 +220,17 @@ def test_function(capsys, tmp_path):
     code, figures, _ = run(capsys, "function", tmp_path, "--t0", "5e-9")
     assert code == 0
     assert figures == {"states_in_place": 14, "phase_rms_function_deg": pytest.approx(np.sqrt(2 * 15**2 / 16), abs=0.01)}
+
+
+def test_function_guard(capsys, tmp_path):
+    function_files(tmp_path, FOUR_POINT_TWO, tail=90.0)
+    _, figures, _ = run(capsys, "function", tmp_path, "--t0", "5e-9")
+    assert figures["phase_rms_function_deg"] > 5.0
+
+    code, figures, _ = run(capsys, "function", tmp_path, "--t0", "5e-9", "--guard", "50e-12", "--fit", "0.25e-9")
+    assert code == 0
+    assert figures["phase_rms_function_deg"] == pytest.approx(4.2, abs=0.01)
+    fails(capsys, "function", tmp_path, "the fit must lie within the tone", "--t0", "5e-9", "--guard", "0.3e-9")
 
 
 def test_function_failures(capsys, tmp_path):
