@@ -30,7 +30,7 @@ xmtail tail nbias gnd gnd sg13_hv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u 
 
 * output stage
 xmpass out g vcc vcc sg13_hv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u $ stays saturated at the 0.4 v drop of the cold corner
-xmsink out nbias gnd gnd sg13_hv_nmos w=50u l=2u ng=5 as=11p ad=11p ps=62.2u pd=62.2u $ 100 ua keeps the pass device gm up with no load
+xmsink out nbias gnd gnd sg13_hv_nmos w=200u l=2u ng=20 as=42p ad=40p ps=244.2u pd=224u $ 400 ua, sinks the charge that switching bases dump on the rail
 xrz out comp gnd rppd w=1u l=16u $ moves the miller zero into the left half-plane
 xcc comp g cap_cmim w=52u l=52u $ 4 pf, margin holds with 20 pf more on the rail
 xcd out gnd cap_cmim w=52u l=52u $ 4 pf decoupling

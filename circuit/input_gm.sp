@@ -20,10 +20,11 @@ xq_qp q_p b_p e_p gnd npn13G2 Nx=1
 xq_in i_n b_n e_n gnd npn13G2 Nx=1
 xq_qn q_n b_n e_n gnd npn13G2 Nx=1
 
-* degeneration, 11 ohm external plus 14 ohm of emitter resistance a side
+* degeneration, 12 ohm external plus 14 ohm of emitter resistance a side, 3 um wide for
+* the 2 ma it carries
 * sized for p1db near -9 dbm with the matched input, 5 db above the limit
-xre_p e_p tail gnd rsil w=1u l=0.5u
-xre_n e_n tail gnd rsil w=1u l=0.5u
+xre_p e_p tail gnd rsil w=3u l=4.1u
+xre_n e_n tail gnd rsil w=3u l=4.1u
 
 * tail, 16 bias units as four nx = 4 devices
 xqt1 tail vb_tail t1 gnd npn13G2 Nx=4

@@ -15,10 +15,6 @@ xqw qa_p qa_n q_p q_n gnd quarter_wave
 xlsh_i i_p i_n gnd inductor l=400p cpar=4f
 xlsh_q q_p q_n gnd inductor l=400p cpar=4f
 
-* steering array
-xarray i_p i_n q_p q_n sum_p sum_n vcc gnd vb_on vb_off
-+ bi0 bi1 bi2 bi3 bi4 bi5 bi6 bi7 bi8 bq0 bq1 bq2 bq3 bq4 bq5 bq6 bq7 bq8 vga_array
-
 * base drivers
 xdi0 ctl_i0 bi0 vb_on vb_off vcc vdd_dig gnd base_driver
 xdi1 ctl_i1 bi1 vb_on vb_off vcc vdd_dig gnd base_driver
@@ -42,10 +38,12 @@ xdq8 ctl_q8 bq8 vb_on vb_off vcc vdd_dig gnd base_driver
 * output stage
 xout sum_p sum_n out_p out_n vcc gnd vb_on vb_tail output_stage
 
-* bias, placed after every other npn13G2
+* steering array and bias, after every self-heating npn13G2
 * ngspice evaluates the instances in reverse order, and a selft = 0 device takes the
-* temperature rise of the device evaluated just before it, so the bias block's fixed
-* dtemp devices must come last.
+* temperature rise of the device evaluated just before it, so the fixed dtemp devices
+* of these two blocks must come last.
+xarray i_p i_n q_p q_n sum_p sum_n vcc gnd vb_on vb_off
++ bi0 bi1 bi2 bi3 bi4 bi5 bi6 bi7 bi8 bq0 bq1 bq2 bq3 bq4 bq5 bq6 bq7 bq8 vga_array
 xbias vcc gnd vb_tail vb_in vb_on vb_off bias
 
 * estimated wire loads

@@ -15,11 +15,12 @@ xrg_p vb_on g_p gnd rppd w=0.5u l=6u
 xrg_n vb_on g_n gnd rppd w=0.5u l=6u
 
 * common-emitter pair, nx = 4 at 4 ma is close to peak ft
-* 10 ohm degeneration keeps the stage 3 db above its drive at the input p1db
+* 11 ohm degeneration, 4 um wide for 4 ma, keeps the stage 3 db above its drive at the
+* input p1db
 xq_p o_p g_p e_p gnd npn13G2 Nx=4
 xq_n o_n g_n e_n gnd npn13G2 Nx=4
-xre_p e_p tail gnd rsil w=1u l=0.3u
-xre_n e_n tail gnd rsil w=1u l=0.3u
+xre_p e_p tail gnd rsil w=4u l=5.1u
+xre_n e_n tail gnd rsil w=4u l=5.1u
 
 * tail, 32 bias units as eight nx = 4 devices
 xqt1 tail vb_tail t1 gnd npn13G2 Nx=4

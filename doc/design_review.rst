@@ -53,9 +53,12 @@ row. The table keeps each finding, the fix taken and the run that covers it.
        operating point instead would never test start-up.
      - serious
      - Start-up keeps the all-zero start. An instance that stalls takes selft = 0 with
-       dtemp set to its own dissipation times rth.
-     - ``startup`` at every corner. A planted fault that disconnects the start-up
-       device must give ``ref_ratio`` below 0.9 (pending, see the pending list).
+       dtemp set to its own dissipation times rth. These are the bias block's devices
+       and the steering array, whose off devices stalled the operating point of
+       mismatch samples. One typical sparam run compared the array with and without
+       self-heating.
+     - ``startup`` at every corner, and the planted fault ``dead_startup``, which
+       removes the start-up device and must give ``ref_ratio`` below 0.9.
    * - 6
      - Two clocks plus thermal settling at 20 points a cycle for every state gives about
        5e5 time points, 17 to 40 minutes a corner for the function bench.

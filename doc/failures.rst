@@ -38,8 +38,9 @@ Transient gain 1.4 dB low
 
 The compression bench first used a 0.5 ps step with Gear integration, and its
 small-signal gain in state 2 was 1.4 dB below the AC result. Gear integration damps a
-60 GHz tone at 33 points a cycle. With a 0.2 ps step the two agree within 0.1 dB, so
-every bench that measures a 60 GHz tone in a transient uses 0.2 ps or less.
+60 GHz tone at 33 points a cycle. With a 0.2 ps step, or with trapezoidal integration
+at 0.5 ps, the two agree within 0.1 dB. The compression bench uses the latter, which
+runs in a third of the time.
 
 Rail buffer margin with added rail capacitance
 ----------------------------------------------
@@ -99,3 +100,31 @@ both still started the core at every corner, because leakage in the model is eno
 leave the zero-current state. Only the run that holds the core at zero current with the
 supply up and then releases it showed the fault, with a ratio below 1e-6. That run
 stays in the bench and is the one the ratio is judged on when the others pass.
+
+Base nets settling on the rails
+-------------------------------
+
+In the function bench the switched base nets took 11.7 ns to settle within 5 mV at tt,
+against 2.3 ns with ideal rails. Each base that moves from vb_on to vb_off dumps about
+0.21 pC into vb_off, and the rail buffer could sink only its 100 uA bias. The buffer's
+output sink was raised to 400 uA, which cut the settling to 8.8 ns. The rest is the
+buffer loop's own recovery, and every state is still in place with 11 ns to spare.
+
+Operating point lost in mismatch samples
+----------------------------------------
+
+In the fixed-seed mismatch run of the sparam bench, some samples found no operating
+point in some states. Gmin and source stepping failed, and the transient operating
+point then ran for minutes or stopped on a too-small time step. With the steering
+devices' self-heating turned off, the same sample converged in 2 s. The 32 off devices
+of the array carry no current, which is the kit's self-heating stall. Every steering
+device now takes selft = 0 with dtemp = 3.7 K, the rise of an on device. The typical
+sparam run with and without self-heating in the array gave 3.440 and 3.439 degrees RMS
+phase error and 0.017 and 0.007 dB average gain. The array is placed after every
+self-heating device in onevane.sp because of the ordering fault above.
+
+Degeneration resistors too narrow
+---------------------------------
+
+The first degeneration resistors were rsil 1 um wide carrying 2 mA and 4 mA. They were
+widened to 3 um and 4 um at the same resistance.
