@@ -1,11 +1,10 @@
-* The kit's self-heating model stalls these npn13G2 when they start from zero current, so each
-* takes selft=0 with dtemp set to its own dissipation times rth at 27 c. ngspice gives a selft=0
-* npn13G2 the temperature rise of the self-heating one that it evaluated just before, and it
-* evaluates the last instance first, so a deck must place this block after every other npn13G2.
-
 .subckt ptat_core vcc gnd gate diode base ptat_top
 
 * delta-vbe pair
+* every npn13G2 of the block stalls the kit's self-heating model from zero current, so each
+* takes selft = 0 with dtemp set to its own dissipation times rth at 27 c. a deck must place
+* the block after every self-heating npn13G2, because ngspice hands a selft = 0 device the
+* temperature rise of the self-heating device listed after it.
 xm1 base gate vcc vcc sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ long channel, so vsd barely moves the 1:1 ratio
 xm2 diode diode vcc vcc sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ same as xm1
 xq1 base base gnd gnd npn13G2 Nx=1 selft=0 dtemp=0.18 $ unit emitter
