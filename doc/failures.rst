@@ -128,3 +128,22 @@ Degeneration resistors too narrow
 
 The first degeneration resistors were rsil 1 um wide carrying 2 mA and 4 mA. They were
 widened to 3 um and 4 um at the same resistance.
+
+No reset at time zero through d_cosim
+-------------------------------------
+
+The Icarus interface of d_cosim writes 0 to every decoder input at the start, so a
+``rst_n`` that is low from time zero gives no falling edge, and the decoder stayed
+unknown until a clock edge. The function bench now pulses ``rst_n`` low from 1 to
+4 ns. Before the reset the decoder's outputs are 0, which puts every base on vb_off,
+a safe state.
+
+Function bench run time
+-----------------------
+
+The XSPICE bridges lower ngspice's truncation tolerance to 1, and the function bench at
+tt took 324 s. Setting ``xtrtol=7`` restores the analog default and gives 202 s, with the
+state phases moved by 0.2 degrees at most. A first base driver with a NOR latch for
+break-before-make had 22 MOS devices, and the 18 drivers' MOS evaluation dominated the
+run. The cross-coupled level shifter already breaks before it makes, so the latch was
+removed and the driver has 12 MOS devices.
