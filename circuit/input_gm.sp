@@ -22,7 +22,7 @@ xq_qn q_n b_n e_n gnd npn13G2 Nx=1
 
 * degeneration, 12 ohm external plus 14 ohm of emitter resistance a side, 3 um wide for
 * the 2 ma it carries
-* sized for p1db near -9 dbm with the matched input, 5 db above the limit
+* sized for p1db near -8.5 dbm with the matched input, 5 db above the limit
 xre_p e_p tail gnd rsil w=3u l=4.1u
 xre_n e_n tail gnd rsil w=3u l=4.1u
 

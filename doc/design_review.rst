@@ -92,8 +92,8 @@ row. The table keeps each finding, the fix taken and the run that covers it.
        the pair compresses at -15.5 dBm.
      - minor
      - The input is terminated in 100 ohm, and I_h was raised to 1 mA so that the
-       degeneration can stay small for gain. The 45 degree state compresses near
-       -9 dBm at tt.
+       degeneration can stay small for gain. The 45 degree state compresses at
+       -8.4 dBm at tt and -9.0 dBm at slow_cold.
      - ``compression`` at every corner.
    * - 11
      - A 1 us supply ramp carries 2.5 uA of displacement current through 1 pF in the
