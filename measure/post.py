@@ -144,6 +144,8 @@ def operating(directory, options):
 def function(directory, options):
     if options.states < STATES:
         raise MeasureError(f"--states {options.states} is fewer than the {STATES} states")
+    if options.guard < 0:
+        raise MeasureError("the guard must not be negative")
     if not options.fit + options.guard <= options.tone <= options.hold:
         raise MeasureError("the fit must lie within the tone, and the tone within the hold")
     path = directory / "function.txt"
