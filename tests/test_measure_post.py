@@ -231,7 +231,7 @@ def test_function_guard(capsys, tmp_path):
     assert code == 0
     assert figures["phase_rms_function_deg"] == pytest.approx(4.2, abs=0.01)
     fails(capsys, "function", tmp_path, "the fit must lie within the tone", "--t0", "5e-9", "--guard", "0.3e-9")
-    fails(capsys, "function", tmp_path, "the guard must not be negative", "--t0", "5e-9", "--guard", "-50e-12")
+    fails(capsys, "function", tmp_path, "the guard must not be negative", "--t0", "5e-9", "--guard=-50e-12")
 
 
 def test_function_failures(capsys, tmp_path):
