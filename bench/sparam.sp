@@ -17,43 +17,9 @@ xdut in_p in_n out_p out_n vcc vdd_dig 0
 + ctl_i0 ctl_i1 ctl_i2 ctl_i3 ctl_i4 ctl_i5 ctl_i6 ctl_i7 ctl_i8
 + ctl_q0 ctl_q1 ctl_q2 ctl_q3 ctl_q4 ctl_q5 ctl_q6 ctl_q7 ctl_q8 onevane
 
-* registered control levels through a logic cell's output resistance
-vci0 di0 0 0
-vci1 di1 0 0
-vci2 di2 0 0
-vci3 di3 0 0
-vci4 di4 0 0
-vci5 di5 0 0
-vci6 di6 0 0
-vci7 di7 0 0
-vci8 di8 0 0
-vcq0 dq0 0 0
-vcq1 dq1 0 0
-vcq2 dq2 0 0
-vcq3 dq3 0 0
-vcq4 dq4 0 0
-vcq5 dq5 0 0
-vcq6 dq6 0 0
-vcq7 dq7 0 0
-vcq8 dq8 0 0
-rci0 di0 ctl_i0 1k
-rci1 di1 ctl_i1 1k
-rci2 di2 ctl_i2 1k
-rci3 di3 ctl_i3 1k
-rci4 di4 ctl_i4 1k
-rci5 di5 ctl_i5 1k
-rci6 di6 ctl_i6 1k
-rci7 di7 ctl_i7 1k
-rci8 di8 ctl_i8 1k
-rcq0 dq0 ctl_q0 1k
-rcq1 dq1 ctl_q1 1k
-rcq2 dq2 ctl_q2 1k
-rcq3 dq3 ctl_q3 1k
-rcq4 dq4 ctl_q4 1k
-rcq5 dq5 ctl_q5 1k
-rcq6 dq6 ctl_q6 1k
-rcq7 dq7 ctl_q7 1k
-rcq8 dq8 ctl_q8 1k
+* control levels, set for each state below
+.param word_i=0 word_q=0
+.include $ROOT/bench/controls.sp
 
 .options method=gear reltol=1e-4
 .control

@@ -15,6 +15,7 @@ STATES = 16
 SPARAM_FREQUENCIES = (57e9, 60e9, 64e9)
 FREQUENCY_SLACK = 1e6
 SETTLE_TOLERANCE = 5e-3
+STABILITY_BAND = (50e9, 70e9)
 
 
 def note(text):
@@ -98,7 +99,9 @@ def rf_stability(directory, options):
         s[:, 0, 1] = complex_vector(reverse, "s12", reverse_path)
         s[:, 1, 1] = complex_vector(reverse, "s22", reverse_path)
         networks.append(skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"), s=s, z0=100))
-    return {"mu_min": stability.mu_min(networks)}
+    least, frequency = stability.least_mu(networks)
+    band, _ = stability.least_mu(networks, STABILITY_BAND)
+    return {"mu_min": least, "mu_min_freq_ghz": frequency / 1e9, "mu_min_band": band}
 
 
 def compression(directory, options):

@@ -12,8 +12,29 @@ def mu(network):
     return (1 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21))
 
 
+def least_mu(networks, band=None):
+    # least mu over every network with its frequency, within band = (low, high) in Hz if given
+    if band is not None and not band[0] < band[1]:
+        raise MeasureError(f"band {band[0]:g} to {band[1]:g} Hz is empty")
+    least, where = None, None
+    for network in networks:
+        frequency = network.f
+        values = mu(network)
+        if band is not None:
+            inside = (frequency >= band[0]) & (frequency <= band[1])
+            if not inside.any():
+                raise MeasureError(f"no frequency point from {band[0] / 1e9:g} to {band[1] / 1e9:g} GHz")
+            values = np.where(inside, values, np.inf)
+        index = int(np.argmin(values))
+        if least is None or values[index] < least:
+            least, where = float(values[index]), float(frequency[index])
+    if least is None:
+        raise MeasureError("no network to take mu from")
+    return least, where
+
+
 def mu_min(networks):
-    return float(min(np.min(mu(network)) for network in networks))
+    return least_mu(networks)[0]
 
 
 def phase_margins(frequency, t):

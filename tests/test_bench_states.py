@@ -27,7 +27,7 @@ def test_state_out_of_range_fails():
         states.weights(16)
 
 
-def control_words(deck, name):
+def table(deck, name):
     text = (BENCH / deck).read_text()
     match = re.search(rf"^compose {name} values ([\d ]+)$", text, re.M)
     assert match, f"{deck} has no '{name}' table"
@@ -38,19 +38,38 @@ def control_words(deck, name):
 def test_bench_tables_match_the_decode(deck):
     expected_i = [states.as_word(states.controls(state)[0]) for state in range(16)]
     expected_q = [states.as_word(states.controls(state)[1]) for state in range(16)]
-    assert control_words(deck, "word_i") == expected_i
-    assert control_words(deck, "word_q") == expected_q
+    assert table(deck, "word_i") == expected_i
+    assert table(deck, "word_q") == expected_q
 
 
-def fixed_levels(deck):
+CONTROL_SOURCE = re.compile(r"^vc([iq])(\d) d\1\2 0 \{vdd_dig\*\(floor\(word_\1/(\d+)\) - 2\*floor\(word_\1/(\d+)\)\)\}$", re.M)
+
+
+def test_each_control_source_takes_its_own_bit():
+    text = (BENCH / "controls.sp").read_text()
+    sources = CONTROL_SOURCE.findall(text)
+    assert sorted((path, int(bit)) for path, bit, _, _ in sources) == [(path, bit) for path in "iq" for bit in range(9)]
+    for path, bit, low, high in sources:
+        assert (int(low), int(high)) == (2 ** int(bit), 2 ** (int(bit) + 1)), f"vc{path}{bit}"
+    resistors = re.findall(r"^rc([iq])(\d) d\1\2 ctl_\1\2 1k$", text, re.M)
+    assert sorted((path, int(bit)) for path, bit in resistors) == [(path, bit) for path in "iq" for bit in range(9)]
+
+
+def control_words(deck):
     text = (BENCH / deck).read_text()
-    levels = {}
-    for path, bit, value in re.findall(r"^vc([iq])(\d) d[iq]\d 0 (\S+)$", text, re.M):
-        levels.setdefault(path, [0] * 9)[int(bit)] = 0 if value == "0" else 1
-    return states.as_word(levels["i"]), states.as_word(levels["q"])
+    assert re.search(r"^\.include \$ROOT/bench/controls\.sp$", text, re.M), f"{deck} does not include controls.sp"
+    assert not re.search(r"^[vr]c[iq]\d ", text, re.M), f"{deck} has control sources of its own"
+    match = re.search(r"^\.param word_i=(\d+) word_q=(\d+)$", text, re.M)
+    assert match, f"{deck} sets no control words"
+    return int(match[1]), int(match[2])
 
 
 @pytest.mark.parametrize("deck, state", [("compression.sp", 2), ("operating.sp", 0)])
 def test_fixed_state_benches(deck, state):
     ctl_i, ctl_q = states.controls(state)
-    assert fixed_levels(deck) == (states.as_word(ctl_i), states.as_word(ctl_q))
+    assert control_words(deck) == (states.as_word(ctl_i), states.as_word(ctl_q))
+
+
+@pytest.mark.parametrize("deck", ["sparam.sp", "rf_stability.sp"])
+def test_stepped_benches_start_low(deck):
+    assert control_words(deck) == (0, 0)

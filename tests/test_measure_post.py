@@ -94,12 +94,16 @@ def test_sparam_needs_every_state_and_frequency(capsys, tmp_path):
 
 # rf_stability
 
-def rf_files(directory, reverse_frequency=None):
-    frequency = np.array([1e9, 100e9, 200e9])
+def rf_files(directory, reverse_frequency=None, frequency=(1e9, 60e9, 100e9, 200e9)):
+    # mu of 4 but 1.68078 in state 9 at 100 GHz and 2 in state 3 at 60 GHz
+    frequency = np.array(frequency)
+    points = len(frequency)
     for state in STATE:
-        s11, s12, s21, s22 = np.zeros(3, complex), np.full(3, 0.5 + 0j), np.full(3, 0.5 + 0j), np.zeros(3, complex)
+        s11, s12, s21, s22 = np.zeros(points, complex), np.full(points, 0.5 + 0j), np.full(points, 0.5 + 0j), np.zeros(points, complex)
         if state == 9:
-            s11[1], s12[1], s21[1], s22[1] = 0.5, 0.1, 2, 0.3j
+            s11[-2], s12[-2], s21[-2], s22[-2] = 0.5, 0.1, 2, 0.3j
+        if state == 3 and 60e9 in frequency:
+            s21[list(frequency).index(60e9)] = 1
         write(directory / f"fwd_{state}.txt", [("frequency", frequency), ("s11", s11), ("s21", s21)])
         write(directory / f"rev_{state}.txt", [("frequency", reverse_frequency if reverse_frequency is not None else frequency), ("s12", s12), ("s22", s22)])
 
@@ -108,12 +112,18 @@ def test_rf_stability(capsys, tmp_path):
     rf_files(tmp_path)
     code, figures, _ = run(capsys, "rf_stability", tmp_path)
     assert code == 0
-    assert figures == {"mu_min": pytest.approx(1.68078, abs=1e-5)}
+    assert figures == {"mu_min": pytest.approx(1.68078, abs=1e-5), "mu_min_freq_ghz": 100, "mu_min_band": pytest.approx(2.0)}
 
 
-def test_rf_stability_frequencies_must_agree(capsys, tmp_path):
-    rf_files(tmp_path, reverse_frequency=np.array([1e9, 101e9, 200e9]))
+def test_rf_stability_failures(capsys, tmp_path):
+    rf_files(tmp_path, reverse_frequency=np.array([1e9, 60e9, 101e9, 200e9]))
     fails(capsys, "rf_stability", tmp_path, "different frequencies")
+
+    rf_files(tmp_path, frequency=(1e9, 100e9, 200e9))
+    fails(capsys, "rf_stability", tmp_path, "no frequency point from 50 to 70 GHz")
+
+    (tmp_path / "rev_12.txt").write_text((CASES / "wrdata_word.txt").read_text())
+    fails(capsys, "rf_stability", tmp_path, "rev_12.txt, line")
 
 
 # compression

@@ -32,6 +32,42 @@ def test_mu_min_over_states_and_frequencies():
     assert stability.mu_min([sweep]) == pytest.approx(1.68078, abs=1e-5)
 
 
+def sweep(frequency, *ports):
+    s = np.empty((len(frequency), 2, 2), dtype=complex)
+    s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1] = (np.asarray(port, dtype=complex) for port in ports)
+    return skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"), s=s, z0=100)
+
+
+# mu of 4 everywhere but 1.68078 at 60 GHz and 2 at 55 GHz, or 1.38101 at 1 GHz
+FREQUENCY = [1e9, 50e9, 55e9, 60e9, 100e9]
+IN_BAND = sweep(FREQUENCY, [0, 0, 0, 0.5, 0], [0.5, 0.5, 0.5, 0.1, 0.5], [0.5, 0.5, 1, 2, 0.5], [0, 0, 0, 0.3j, 0])
+LOW = sweep(FREQUENCY, [0.3j, 0, 0, 0, 0], [0.1, 0.5, 0.5, 0.5, 0.5], [2, 0.5, 0.5, 0.5, 0.5], [0.5, 0, 0, 0, 0])
+
+
+def test_least_mu_and_its_frequency():
+    for networks in ([IN_BAND, LOW], [LOW, IN_BAND]):
+        least, frequency = stability.least_mu(networks)
+        assert least == pytest.approx(1.38101, abs=1e-5)
+        assert frequency == 1e9
+
+        least, frequency = stability.least_mu(networks, (50e9, 70e9))
+        assert least == pytest.approx(1.68078, abs=1e-5)
+        assert frequency == 60e9
+
+    assert stability.least_mu([IN_BAND], (50e9, 55e9)) == (pytest.approx(2.0), 55e9)
+    assert stability.least_mu([IN_BAND], (40e9, 50e9)) == (pytest.approx(4.0), 50e9)
+    assert stability.mu_min([IN_BAND, LOW]) == pytest.approx(1.38101, abs=1e-5)
+
+
+def test_band_without_points_fails():
+    with pytest.raises(MeasureError, match="no frequency point from 65 to 90 GHz"):
+        stability.least_mu([IN_BAND, LOW], (65e9, 90e9))
+    with pytest.raises(MeasureError, match="is empty"):
+        stability.least_mu([IN_BAND], (70e9, 50e9))
+    with pytest.raises(MeasureError, match="no network"):
+        stability.least_mu([])
+
+
 def loop(margin, crossing=1e6):
     # 20 dB a decade, phase falling 50 deg a decade from 0 deg three decades below the crossing
     frequency = np.logspace(3, 9, 500)
