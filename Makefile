@@ -2,16 +2,23 @@ IVERILOG ?= iverilog
 PYTHON ?= python3
 BENCHES = sparam rf_stability compression operating function startup stability
 
-.PHONY: all setup test results signoff clean
+.PHONY: all setup test layout layout-plot results signoff crossed clean
 
-all: build/rtl/decoder.vvp
+all: build/rtl/decoder.vvp layout
 
 build/rtl/decoder.vvp: rtl/decoder.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -o $@ $<
 
+# the steering array from the kit's npn13G2 cell, and its picture in doc/
+layout:
+	$(PYTHON) layout/vga_array.py build/layout/vga_array.gds
+
+layout-plot: layout
+	klayout -zz -r layout/plot.py
+
 setup:
-	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy scikit-rf pytest
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy scikit-rf pytest gdstk
 
 test:
 	$(PYTHON) -m pytest -q
@@ -23,6 +30,10 @@ results: all
 
 signoff: all
 	signoff run signoff/onevane.toml
+
+# crossings of the device and passive corners, outside CI, recorded in doc/crossed_corners.rst
+crossed: all
+	$(PYTHON) corners/crossed.py -j 4
 
 clean:
 	rm -rf build
