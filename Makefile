@@ -2,9 +2,9 @@ IVERILOG ?= iverilog
 PYTHON ?= python3
 BENCHES = sparam rf_stability compression operating function startup stability
 
-.PHONY: all setup test layout layout-plot results signoff crossed clean
+.PHONY: all setup test layout extract layout-plot results signoff crossed clean
 
-all: build/rtl/decoder.vvp layout
+all: build/rtl/decoder.vvp extract
 
 build/rtl/decoder.vvp: rtl/decoder.sv
 	@mkdir -p $(@D)
@@ -13,6 +13,11 @@ build/rtl/decoder.vvp: rtl/decoder.sv
 # the steering array from the kit's npn13G2 cell, and its picture in doc/
 layout:
 	$(PYTHON) layout/vga_array.py build/layout/vga_array.gds
+
+# magic's extraction of the array, with the schematic's thermal setting on every device
+extract: layout
+	signoff extract layout/magic.toml vga_array
+	$(PYTHON) layout/extracted.py
 
 layout-plot: layout
 	klayout -zz -r layout/plot.py

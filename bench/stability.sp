@@ -7,15 +7,11 @@ xq c b e gnd npn13G2 Nx=1
 xr e gnd gnd rppd w=2u l=2.82u
 .ends tail_unit
 
-* vga devices, on bases on the opened vb_on loop and off bases on the opened vb_off loop
+* on vga devices, on the opened vb_on loop
 xvip vcc on i_p 0 npn13G2 Nx=4
 xvin vcc on i_n 0 npn13G2 Nx=4
 xvqp vcc on q_p 0 npn13G2 Nx=4
 xvqn vcc on q_n 0 npn13G2 Nx=4
-xfip vcc off i_p 0 npn13G2 Nx=8 selft=0 $ carries no current
-xfin vcc off i_n 0 npn13G2 Nx=8 selft=0 $ carries no current
-xfqp vcc off q_p 0 npn13G2 Nx=8 selft=0 $ carries no current
-xfqn vcc off q_n 0 npn13G2 Nx=8 selft=0 $ carries no current
 xip1 i_p vb_tail 0 tail_unit
 xip2 i_p vb_tail 0 tail_unit
 xip3 i_p vb_tail 0 tail_unit
@@ -30,10 +26,10 @@ xqn2 q_n vb_tail 0 tail_unit
 xqn3 q_n vb_tail 0 tail_unit
 
 * output pair on the opened vb_on loop
-rbop on outbp 2k
-rbon on outbn 2k
-xop vcc outbp outep 0 npn13G2 Nx=4
-xon vcc outbn outen 0 npn13G2 Nx=4
+rbop on outbp 1.1k
+rbon on outbn 1.1k
+xop vcc outbp outep 0 npn13G2 Nx=6
+xon vcc outbn outen 0 npn13G2 Nx=6
 xope1 outep vb_tail 0 tail_unit
 xope2 outep vb_tail 0 tail_unit
 xope3 outep vb_tail 0 tail_unit
@@ -50,6 +46,14 @@ xope13 outep vb_tail 0 tail_unit
 xope14 outep vb_tail 0 tail_unit
 xope15 outep vb_tail 0 tail_unit
 xope16 outep vb_tail 0 tail_unit
+xope17 outep vb_tail 0 tail_unit
+xope18 outep vb_tail 0 tail_unit
+xope19 outep vb_tail 0 tail_unit
+xope20 outep vb_tail 0 tail_unit
+xope21 outep vb_tail 0 tail_unit
+xope22 outep vb_tail 0 tail_unit
+xope23 outep vb_tail 0 tail_unit
+xope24 outep vb_tail 0 tail_unit
 xone1 outen vb_tail 0 tail_unit
 xone2 outen vb_tail 0 tail_unit
 xone3 outen vb_tail 0 tail_unit
@@ -66,6 +70,14 @@ xone13 outen vb_tail 0 tail_unit
 xone14 outen vb_tail 0 tail_unit
 xone15 outen vb_tail 0 tail_unit
 xone16 outen vb_tail 0 tail_unit
+xone17 outen vb_tail 0 tail_unit
+xone18 outen vb_tail 0 tail_unit
+xone19 outen vb_tail 0 tail_unit
+xone20 outen vb_tail 0 tail_unit
+xone21 outen vb_tail 0 tail_unit
+xone22 outen vb_tail 0 tail_unit
+xone23 outen vb_tail 0 tail_unit
+xone24 outen vb_tail 0 tail_unit
 
 * input pair on the opened vb_in loop
 rbasep in basep 2k
@@ -87,7 +99,7 @@ xpair10 common vb_tail 0 tail_unit
 xpair11 common vb_tail 0 tail_unit
 xpair12 common vb_tail 0 tail_unit
 
-* 44 tail units on the opened helper loop, collectors near the pair emitters
+* 60 tail units on the opened helper loop, collectors near the pair emitters
 vtailc tailc 0 dc 0.5
 xtu1 tailc tail 0 tail_unit
 xtu2 tailc tail 0 tail_unit
@@ -133,6 +145,28 @@ xtu41 tailc tail 0 tail_unit
 xtu42 tailc tail 0 tail_unit
 xtu43 tailc tail 0 tail_unit
 xtu44 tailc tail 0 tail_unit
+xtu45 tailc tail 0 tail_unit
+xtu46 tailc tail 0 tail_unit
+xtu47 tailc tail 0 tail_unit
+xtu48 tailc tail 0 tail_unit
+xtu49 tailc tail 0 tail_unit
+xtu50 tailc tail 0 tail_unit
+xtu51 tailc tail 0 tail_unit
+xtu52 tailc tail 0 tail_unit
+xtu53 tailc tail 0 tail_unit
+xtu54 tailc tail 0 tail_unit
+xtu55 tailc tail 0 tail_unit
+xtu56 tailc tail 0 tail_unit
+xtu57 tailc tail 0 tail_unit
+xtu58 tailc tail 0 tail_unit
+xtu59 tailc tail 0 tail_unit
+xtu60 tailc tail 0 tail_unit
+
+* off vga devices on the opened vb_off loop, after every self-heating npn13G2
+xfip vcc off i_p 0 npn13G2 Nx=8 selft=0 $ carries no current
+xfin vcc off i_n 0 npn13G2 Nx=8 selft=0 $ carries no current
+xfqp vcc off q_p 0 npn13G2 Nx=8 selft=0 $ carries no current
+xfqn vcc off q_n 0 npn13G2 Nx=8 selft=0 $ carries no current
 
 * The block and its opened loops come last. ngspice gives a selft=0 npn13G2 the temperature
 * rise of the self-heating one that it evaluated just before, and it evaluates the last instance first.
@@ -155,7 +189,7 @@ iioff 0 off dc 0 ac {iac}
 xbin vcc 0 nbias refin fbin in rail_buffer
 viin fbin in dc 0 ac {vac}
 iiin 0 in dc 0 ac {iac}
-xbtail vcc 0 pgate nbias basetail tail toptail refintail tail_mirror
+xbtail vcc 0 pgate nbias basetail tail toptail refin tail_mirror
 vitail basetail tail dc 0 ac {vac}
 iitail 0 tail dc 0 ac {iac}
 
@@ -168,7 +202,7 @@ vgatesd gatesd 0 dc 1.5
 
 * start every loop near its working point
 .nodeset v(xbias.pgate)={vdd-1.0} v(xbias.base)=0.72 v(diodecore)={vdd-1.0} v(basecore)=0.72
-.nodeset v(on)={vdd-0.47} v(off)={vdd-0.82} v(in)=1.35 v(tail)=0.92 v(toptail)=1.7
+.nodeset v(on)={vdd-0.3} v(off)={vdd-0.65} v(in)={vdd-1.15} v(tail)=0.92 v(toptail)=1.7
 .options method=gear reltol=1e-4
 
 .control

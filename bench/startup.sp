@@ -42,11 +42,11 @@ xfin vcc vb_off i_n 0 npn13G2 Nx=8 selft=0 $ carries no current
 xfqp vcc vb_off q_p 0 npn13G2 Nx=8 selft=0 $ carries no current
 xfqn vcc vb_off q_n 0 npn13G2 Nx=8 selft=0 $ carries no current
 
-* output pair on vb_on, 32 tail units
-rbop vb_on outbp 2k
-rbon vb_on outbn 2k
-xop vcc outbp outep 0 npn13G2 Nx=4 selft=0 dtemp=18
-xon vcc outbn outen 0 npn13G2 Nx=4 selft=0 dtemp=18
+* output pair on vb_on, 48 tail units
+rbop vb_on outbp 1.1k
+rbon vb_on outbn 1.1k
+xop vcc outbp outep 0 npn13G2 Nx=6 selft=0 dtemp=16
+xon vcc outbn outen 0 npn13G2 Nx=6 selft=0 dtemp=16
 xop1 outep vb_tail 0 tail_unit heat=3.0
 xop2 outep vb_tail 0 tail_unit heat=3.0
 xop3 outep vb_tail 0 tail_unit heat=3.0
@@ -63,6 +63,14 @@ xop13 outep vb_tail 0 tail_unit heat=3.0
 xop14 outep vb_tail 0 tail_unit heat=3.0
 xop15 outep vb_tail 0 tail_unit heat=3.0
 xop16 outep vb_tail 0 tail_unit heat=3.0
+xop17 outep vb_tail 0 tail_unit heat=3.0
+xop18 outep vb_tail 0 tail_unit heat=3.0
+xop19 outep vb_tail 0 tail_unit heat=3.0
+xop20 outep vb_tail 0 tail_unit heat=3.0
+xop21 outep vb_tail 0 tail_unit heat=3.0
+xop22 outep vb_tail 0 tail_unit heat=3.0
+xop23 outep vb_tail 0 tail_unit heat=3.0
+xop24 outep vb_tail 0 tail_unit heat=3.0
 xon1 outen vb_tail 0 tail_unit heat=3.0
 xon2 outen vb_tail 0 tail_unit heat=3.0
 xon3 outen vb_tail 0 tail_unit heat=3.0
@@ -79,6 +87,14 @@ xon13 outen vb_tail 0 tail_unit heat=3.0
 xon14 outen vb_tail 0 tail_unit heat=3.0
 xon15 outen vb_tail 0 tail_unit heat=3.0
 xon16 outen vb_tail 0 tail_unit heat=3.0
+xon17 outen vb_tail 0 tail_unit heat=3.0
+xon18 outen vb_tail 0 tail_unit heat=3.0
+xon19 outen vb_tail 0 tail_unit heat=3.0
+xon20 outen vb_tail 0 tail_unit heat=3.0
+xon21 outen vb_tail 0 tail_unit heat=3.0
+xon22 outen vb_tail 0 tail_unit heat=3.0
+xon23 outen vb_tail 0 tail_unit heat=3.0
+xon24 outen vb_tail 0 tail_unit heat=3.0
 
 * clamps that hold the core at zero current until 5 us in the held run
 vhold hold 0 pwl(0 {held} 5u {held} 5.01u 0)

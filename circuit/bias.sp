@@ -28,7 +28,7 @@ xmout g x vcc vcc sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.7
 xmtail tail nbias gnd gnd sg13_hv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 10 ua
 
 * output stage
-xmpass out g vcc vcc sg13_hv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u $ stays saturated at the 0.4 v drop of the cold corner
+xmpass out g vcc vcc sg13_hv_pmos w=160u l=0.5u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166u $ short and wide, so its gate sits within 1 v of vcc and the input pair stays saturated at the 0.25 v drop of the cold corner
 xmsink out nbias gnd gnd sg13_hv_nmos w=200u l=2u ng=20 as=42p ad=40p ps=244.2u pd=224u $ 400 ua, sinks the charge that switching bases dump on the rail
 xrz out comp gnd rppd w=1u l=16u $ moves the miller zero into the left half-plane
 xcc comp g cap_cmim w=52u l=52u $ 4 pf, margin holds with 20 pf more on the rail
@@ -37,19 +37,16 @@ xcd out gnd cap_cmim w=52u l=52u $ 4 pf decoupling
 
 .subckt tail_mirror vcc gnd pgate nbias base out top ref_in
 
-xmfeed top pgate vcc vcc sg13_hv_pmos w=259u l=2u ng=26 as=52.2p ad=49.21p ps=289.4u pd=268.9u $ 13 times the core current, the vb_in tap included
+xmfeed top pgate vcc vcc sg13_hv_pmos w=259u l=2u ng=26 as=52.2p ad=49.21p ps=289.4u pd=268.9u $ 13 times the core current, the load of top included
 xqcas top ref_in mid gnd npn13G2 Nx=1 selft=0 dtemp=3.3 $ holds the replica near the vce of the tails, so both heat alike
 xqrep mid base emit gnd npn13G2 Nx=1 selft=0 dtemp=1.24 $ replica of one tail unit
 xrrep emit gnd gnd rppd w=2u l=2.82u $ 400 ohm, drawn as in every tail unit
 xqhelp drop top out gnd npn13G2 Nx=1 selft=0 dtemp=1.4 $ beta helper
-xrdrop vcc drop gnd rppd w=1u l=15u $ 4 kohm, about 0.35 v keeps xqhelp under 1.5 v vce at 2.625 v
+xrdrop vcc drop gnd rppd w=1u l=18u $ 4.7 kohm, about 0.4 v keeps xqhelp under 1.45 v vce at 2.625 v and -20 c
 xmsink out nbias gnd gnd sg13_hv_nmos w=30u l=2u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u $ 60 ua keeps the helper emitter low-ohmic
 xch top gnd cap_cmim w=58u l=58u $ 5 pf, dominant pole of the helper loop
 xcd out gnd cap_cmim w=36u l=36u $ 2 pf decoupling
-
-* vb_in tap
-xra top ref_in gnd rppd w=1u l=59u $ 0.44 v above vb_tail at 27 c
-xrb ref_in gnd gnd rppd w=1u l=241u $ 80 kohm in all, also the dc load of top
+xrtop top gnd gnd rppd w=1u l=300u $ 80 kohm dc load of top
 .ends tail_mirror
 
 .subckt bias vcc gnd vb_tail vb_in vb_on vb_off
@@ -58,9 +55,9 @@ xcore vcc gnd pgate pgate base ptat_top ptat_core
 
 * ptat copy into the rail string
 xqcopy drop base copy gnd npn13G2 Nx=8 selft=0 dtemp=0.06 $ copy of xq2 at nearly the same vce
-xrdrop ref_off drop gnd rppd w=1u l=110u $ 0.6 v more keeps xqcopy under 1.5 v vce at 2.625 v and -20 c
+xrdrop ref_off drop gnd rppd w=1u l=141u $ 0.77 v more keeps xqcopy under 1.5 v vce at 2.625 v and -20 c
 xrcopy copy gnd gnd rppd w=1u l=10u $ same as xr1
-xron vcc ref_on gnd rppd w=1u l=86u $ 0.47 v drop at 27 c
+xron vcc ref_on gnd rppd w=1u l=55u $ 0.3 v drop at 27 c
 xroff ref_on ref_off gnd rppd w=1u l=64u $ 0.35 v below vb_on
 xcon vcc ref_on cap_cmim w=26u l=26u $ 1 pf, filters the string noise
 xcoff vcc ref_off cap_cmim w=26u l=26u $ same as xcon
@@ -68,6 +65,14 @@ xcoff vcc ref_off cap_cmim w=26u l=26u $ same as xcon
 * nmos bias
 xmnref nbias pgate vcc vcc sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ 20 ua, same as xm1
 xmndiode nbias nbias gnd gnd sg13_hv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ vgs near 0.9 v leaves the sinks in saturation
+
+* vb_in reference
+* the input pair's collectors sit a steering vbe under vb_on, so its bases are referred
+* to vb_on as well: a follower at a tenth of the steering density puts them 50 to 70 mv
+* above the collectors at every supply and temperature
+xqin vcc vb_on ref_in gnd npn13G2 Nx=1 selft=0 dtemp=0.5
+xmin ref_in nbias gnd gnd sg13_hv_nmos w=12u l=2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ 24 ua
+xcin ref_in gnd cap_cmim w=26u l=26u $ 1 pf, keeps vb_on's switching steps off vb_in
 
 * rails
 xon vcc gnd nbias ref_on vb_on vb_on rail_buffer

@@ -26,6 +26,37 @@ in_p,n --> [input_gm] --i_p,n-----------------> [vga_array] --sum_p,n--> [output
 clk rst_n load next_state[3:0] strobe --> [decoder]       [bias] --> vb_tail vb_in vb_on vb_off
 ```
 
+## Design
+
+The gain over the five corners is set by the sum node and the output stage, because
+every state shares them. Their design follows from probes of state 0 at 60 GHz, which
+placed most of the first landing's 11 dB spread of average gain in the common-base stage
+into the sum node and in the output stage, and almost all of it in the HBT corner and
+the temperature.
+
+The sum node is loaded by 53 pH inductors to vcc and a 2.7 kohm differential rppd
+resistor. The output bases hang on it through 0.6 pF coupling capacitors and 1.1 kohm
+rppd bias resistors to vb_on, so the node's real part, about 240 ohm differential at
+its peak, comes from rppd and not from the output pair's input. The tank is tuned above
+the band, to 65 GHz at tt with the array extracted. The slow HBT corner adds collector
+capacitance and pulls it toward 60 GHz, which makes up for part of that corner's lower
+fT, and the fast corner pushes it away.
+
+The output stage is a pair of Nx = 6 npn13G2 at 6 mA a side with 4.7 ohm rsil
+degeneration, 150 pH collector inductors and a 130 ohm back termination a side. Two
+cross-coupled 12 fF MIM capacitors neutralise most of the pair's base-collector
+capacitance, so the sum node sees no Miller load that follows the HBT corner. The full
+16 fF over-neutralises the fast corner, where it gave |S22| of 1.7 near 70 GHz.
+
+Headroom at the low supply is set by the input pair, whose collectors sit a steering
+Vbe under vb_on. Its base reference vb_in is therefore taken from vb_on too, through an
+npn13G2 follower at a tenth of the steering devices' current density, and buffered.
+The input pair's base then sits 50 to 70 mV above its collectors at every supply and
+temperature. The vb_on drop is 0.30 V at 27 C (PTAT, 0.25 to 0.36 V over temperature),
+which holds every npn13G2 under 1.45 V at 2.625 V. The rail buffer's pass device is
+160/0.5 um, so that its gate stays within 1 V of vcc and the error amplifier's input
+pair stays saturated at the smallest drop.
+
 ## Results
 
 All figures are from the schematic (transistor level, kit models, estimated wire loads),
