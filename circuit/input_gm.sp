@@ -1,6 +1,8 @@
 * degenerated input pair with split collectors
-* each side is two nx = 1 devices with common base and emitter, one collector to the
-* i path and one to the q path, so each half carries i_h = 1 ma.
+* each half of each side is two nx = 1 devices, one pair of collectors to the i path and
+* one to the q path, so each half carries i_h = 1 ma. the kit draws every instance's
+* area on its own, and the i/q split follows the area ratio of the halves, so two
+* instances a half halve its variance.
 .subckt input_gm in_p in_n i_p i_n q_p q_n vcc gnd vb_in vb_tail
 
 * coupling, 0.6 pf is -4.4j ohm at 60 ghz
@@ -15,16 +17,19 @@ xrb_p vb_in b_p gnd rppd w=0.5u l=4u
 xrb_n vb_in b_n gnd rppd w=0.5u l=4u
 
 * split pair
-xq_ip i_p b_p e_p gnd npn13G2 Nx=1
-xq_qp q_p b_p e_p gnd npn13G2 Nx=1
-xq_in i_n b_n e_n gnd npn13G2 Nx=1
-xq_qn q_n b_n e_n gnd npn13G2 Nx=1
+xq_ip1 i_p b_p e_p gnd npn13G2 Nx=1
+xq_ip2 i_p b_p e_p gnd npn13G2 Nx=1
+xq_qp1 q_p b_p e_p gnd npn13G2 Nx=1
+xq_qp2 q_p b_p e_p gnd npn13G2 Nx=1
+xq_in1 i_n b_n e_n gnd npn13G2 Nx=1
+xq_in2 i_n b_n e_n gnd npn13G2 Nx=1
+xq_qn1 q_n b_n e_n gnd npn13G2 Nx=1
+xq_qn2 q_n b_n e_n gnd npn13G2 Nx=1
 
-* degeneration, 12 ohm external plus 14 ohm of emitter resistance a side, 3 um wide for
+* degeneration, 20 ohm external plus 7 ohm of emitter resistance a side, 3 um wide for
 * the 2 ma it carries
-* sized for p1db near -8.5 dbm with the matched input, 5 db above the limit
-xre_p e_p tail gnd rsil w=3u l=4.1u
-xre_n e_n tail gnd rsil w=3u l=4.1u
+xre_p e_p tail gnd rsil w=3u l=7.5u
+xre_n e_n tail gnd rsil w=3u l=7.5u
 
 * tail, 16 bias units as four nx = 4 devices
 xqt1 tail vb_tail t1 gnd npn13G2 Nx=4

@@ -106,3 +106,109 @@ row. The table keeps each finding, the fix taken and the run that covers it.
        With the start-up device removed from a local copy, the slow ramp still started
        the core by leakage at every corner, and only ``held_off`` fell (ratio below
        1e-6).
+
+Review of the first landing
+---------------------------
+
+The landed channel was run at further points of the specification's range and probed
+stage by stage in state 0, which gave the first four rows below. The changes that fixed
+them are described in the README's design section. One reviewer, given only the
+specification, the plan and that description, then worked cases through the change by
+hand, after the changed circuit had first been simulated. Rows 16 to 20 are that
+reviewer's. Figures are from ``signoff sim signoff/onevane.toml BENCH`` at the five
+locked corners with the array extracted, unless stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 12
+     - At ss, wcs, 2.375 V and 85 C the average gain at 60 GHz was -5.8 dB, under the
+       -4 dB limit, and over seven points it spanned -5.8 to +5.5 dB. The HBT corner and
+       the temperature moved it, through the sum node's real part (the output pair's
+       input) and the output stage.
+     - serious
+     - slow_hot and fast_cold were added to the corners. Resistor-loaded sum node tuned
+       above the band, neutralised output pair at 6 mA a side. -1.3 dB at slow_hot,
+       +4.8 dB at fast_cold, +2.2 dB at tt.
+     - ``sparam`` at the five corners, ``gain_avg_60_db``.
+   * - 13
+     - The 45 degree state compressed at -13.2 dBm at ff, bcs, 2.625 V and -20 C, where
+       the gain is highest and the output stage compresses first.
+     - serious
+     - Follows the gain fix, and the output pair carries 6 mA a side. -11.4 dBm at
+       fast_cold, -4.4 to -8.9 dBm at the other corners.
+     - ``compression`` at the five corners, ``p1db_in_dbm``.
+   * - 14
+     - The vb_on drop is PTAT, so at ss, wcs, 85 C and 2.375 V the input pair's
+       base-collector junction was forward biased by 0.27 V, and at 2.625 V vce_max was
+       1.481 V, 19 mV from the limit.
+     - serious
+     - vb_in taken from vb_on through a follower, vb_on drop cut to 0.30 V at 27 C with
+       a wider pass device in its buffer, smaller output bias resistors. Vbc 0.05 to
+       0.07 V, vce_max at 2.625 V 1.23 to 1.42 V.
+     - ``operating`` at the five corners, ``vbc_input_max_v`` and ``vce_max_v``.
+   * - 15
+     - The worst RMS phase error at 60 GHz was 5.7 degrees at fast_hot, from an I/Q
+       amplitude ratio of +2.0 dB and 84.3 degrees between states 4 and 0.
+     - minor
+     - The quarter-wave section and the shunt inductors were set, with the array
+       extracted, to centre the I/Q phase between the MIM corners. 2.9 to 3.9 degrees
+       at the five corners, I/Q phase 84.8 to 93.2 degrees, I/Q ratio -1.1 to +1.1 dB.
+     - ``sparam`` at the five corners, ``phase_rms_60_deg``, ``iq_phase_60_deg`` and
+       ``iq_gain_60_db``.
+   * - 16
+     - The least mu, 1.004, lay at 1 GHz, where the output is nearly lossless through
+       its coupling capacitor, and the figure did not show the band.
+     - minor
+     - ``rf_stability`` also prints the frequency of the least mu and the least mu from
+       50 to 70 GHz. 1.004 at 1 GHz, 2.63 to 2.75 in band.
+     - ``rf_stability`` at the five corners.
+   * - 17
+     - By hand, with the kit's base-collector capacitance, 12 fF of MIM over-neutralises
+       the output pair at every HBT corner, and at bcs HBT with wcs MIM by 3.4 fF, which
+       the reviewer put at |S22| of 1.16.
+     - serious
+     - None taken. Simulated in state 0 from 20 to 120 GHz at ff MOS, bcs HBT, wcs MIM
+       and passives, 27 C and -20 C, the least mu is 1.25 and 1.21 and |S22| at most
+       0.83. The crossing is in the crossed-corner record.
+     - ``make crossed``, crossing ``fast_devices_slow_passives``.
+   * - 18
+     - An npn13G2 sink under the vb_in follower would sit at 1.59 V Vce at 2.625 V.
+     - serious
+     - None needed. The follower's sink is a thick-oxide NMOS.
+     - ``operating``, ``vce_max_v`` over every npn13G2 the bench lists.
+   * - 19
+     - The output tail's collector lies at vb_on less a Vbe, 1.42 to 1.45 V above
+       ground at 2.625 V, close to the Vce target.
+     - minor
+     - None needed. Each tail device has 67 mV of rppd degeneration, and its Vce is at
+       most 1.33 V, at fast_cold.
+     - ``operating``, ``vce_output_tail*``.
+   * - 20
+     - The channel draws about 45 mW at tt, over the plan's 35 mW target, and about
+       60 mW at fast_hot.
+     - minor
+     - Kept. The output pair's 6 mA a side holds the compression row at fast_cold. The
+       specification's 65 mW at typical is met with 44.9 mW, and fast_hot draws
+       63.5 mW.
+     - ``operating``, ``power_mw`` at tt.
+   * - 21
+     - The sum node's real part is only about a fifth rppd. Inductor loss, the output
+       pair's input and the array's own losses make up the rest, and the last two follow
+       the HBT corner.
+     - minor
+     - None taken. The README no longer claims that rppd sets it. The gain spread over
+       the five corners is 6.1 dB, within the -2.5 dB floor of the plan.
+     - ``sparam`` at the five corners, ``gain_avg_60_db``.
+   * - 22
+     - ``ref_ratio`` would not catch a stuck vb_on or vb_in after the ramp.
+     - minor
+     - Not yet taken. The start-up bench echoes the working point of every rail, but
+       no figure is judged on it.
+     - none

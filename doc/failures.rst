@@ -147,3 +147,124 @@ state phases moved by 0.2 degrees at most. A first base driver with a NOR latch 
 break-before-make had 22 MOS devices, and the 18 drivers' MOS evaluation dominated the
 run. The cross-coupled level shifter already breaks before it makes, so the latch was
 removed and the driver has 12 MOS devices.
+
+Average gain under the limit at the slow hot corner
+---------------------------------------------------
+
+The first landing gave -5.8 dB average gain at 60 GHz at ss, wcs, 2.375 V and 85 C, and
++5.5 dB at ff, bcs, 2.625 V and -20 C. State 0 was probed from the input to the emitter
+node, to the sum node and to the output at each corner, and the HBT corner alone was
+then moved at 27 C. It accounted for -3.8 and +3.6 dB, and the temperature for -1.4 and
++1.0 dB, while the MOS, resistor and MIM corners moved the gain by 0.1 dB or less. Most
+of it lay in the stage from the emitter node into the sum node, whose real part was the
+output pair's input, and in the output stage, whose Miller load also follows the HBT
+corner. The sum node was given 1.1 kohm output bias resistors and a 2.7 kohm
+differential resistor, its tank was tuned above the band so that the slow corner's
+larger collector capacitance pulls it toward 60 GHz, and the output pair was neutralised
+and given 6 mA a side. The average gain now spans -1.3 to +4.8 dB over the five corners
+with the array extracted.
+
+Output pair over-neutralised at the fast corner
+-----------------------------------------------
+
+The first neutralisation used 16 fF, the pair's full base-collector capacitance at tt.
+At ff, bcs and -20 C it over-neutralised the pair, |S22| reached 1.7 near 70 GHz and the
+least mu from 20 to 120 GHz was 0.59 in state 0. With 12 fF and a 130 ohm back
+termination the least mu in that range is 1.33 at all five corners, and 1.21 at ff MOS,
+bcs HBT, wcs MIM and -20 C.
+
+Input pair forward biased at the low supply
+-------------------------------------------
+
+vb_in was a tap of the tail mirror's replica, 0.44 V above vb_tail, while the input
+pair's collectors sit a steering Vbe under vb_on. The two followed different rails, and
+at 2.375 V the pair's base-collector junction was forward biased by 0.29 V at -20 C and
+0.28 V at 85 C. vb_in is now taken from vb_on through an npn13G2 follower at a tenth of
+the steering current density. The base-collector voltage is 0.05 to 0.07 V at every
+corner and at both supply ends.
+
+Rail buffer offset at a small drop
+----------------------------------
+
+With the vb_on drop cut from 0.47 to 0.30 V, vb_on still sat 0.53 V under vcc at
+slow_hot. The 80/1 um pass device needed 1.3 to 1.4 V of gate drive, which pushed the
+error amplifier's NMOS input pair into triode, with its gate only 0.3 V under vcc. A
+160/0.5 um pass device with the same gate area needs 0.9 to 1.0 V, and the drop now
+follows the string within 2 mV at every corner.
+
+Output Vce set by base current
+------------------------------
+
+The output pair's Vce reached 1.51 V at slow_hot, because its base current flowed in
+3.2 kohm bias resistors and pulled the emitters down. The bias resistors are now
+1.1 kohm, and the sum resistor was raised to keep the node's load.
+
+Operating point lost at fast_hot
+--------------------------------
+
+After the headroom changes the rf_stability bench at fast_hot found no operating point
+in one of its 32 runs, every node going to NaN, and the start-up bench's fast ramp
+stopped on a too-small time step at 0.6 us. Each passed with any one of a 1 pF capacitor
+on the vb_in reference, a self-heating follower, the old pass device or a smaller gmin,
+so no single instance was at fault. The reference now has its 1 pF, which also keeps
+vb_on's switching steps off vb_in, and the pass device is 160/0.5 um rather than the
+320/0.5 um first tried. Both benches pass at every corner.
+
+Self-heating in the extracted array
+-----------------------------------
+
+Magic's extraction of the array keeps the devices' sizes but not the schematic's
+selft = 0 and dtemp = 3.7 K, so the 32 off devices of the extracted array ran the
+kit's self-heating model from zero current. The operating point of the rf_stability
+deck at fast_cold was then lost. layout/extracted.py writes the extracted netlist again
+with the schematic's setting on every device, and both sign-off configurations simulate
+that netlist through their ``extracted`` key. LVS and the capacitance check of the pex
+item still run on Magic's own extraction.
+
+Quarter-wave phase with the array extracted
+-------------------------------------------
+
+The extracted emitter nets carry 15.5 fF each against the 6 fF estimate, and the I/Q
+phase difference fell from 90.5 to 82.3 degrees at tt. The shunt inductors were cut from
+400 to 350 pH and the section's capacitors raised from 60 to 64 fF, which gives
+89.5 degrees at tt and 84.8 to 93.2 degrees over the corners. The section had gone from
+55 fF and 105 pH to 60 fF and 95 pH earlier, when the schematic was centred between the
+MIM corners.
+
+Stability bench loop left floating
+----------------------------------
+
+When vb_in moved to the follower, the tail mirror's ``ref_in`` became an input, and the
+stability bench's opened helper loop left it floating. The operating point failed at
+three corners. The opened mirror's cascode base now takes the block's own reference.
+
+Temperature limiting message
+----------------------------
+
+Every bench with a self-heating npn13G2 logs "The temperature limiting function received
+NaN" once, at its first operating point. A search that replaced each block in turn by
+ideal parts found no single instance behind it. The thermal node of the device is NaN
+after the first Newton step from the all-zero start, and ngspice resets it and
+converges. A nodeset of all 442 nodes at the converged point removes the message, and
+the operating bench's figures agree with and without it to six digits. The nodeset was
+not kept, because it would need renewing at every retune.
+
+Emitter buses outside the first drawn array
+-------------------------------------------
+
+The first draft of the array ran every row's emitter strap out to buses beside the
+array, and each emitter net carried 20 fF of wiring. The extra capacitance on the I path
+pulled the I/Q phase difference to 82.6 degrees, for 4.7 degrees RMS phase error at tt.
+The buses were moved onto Metal5 over the array, each strap was cut to three devices,
+and the collector and base vias were moved off the emitter pin. The emitter nets fell to
+15.5 fF and the error to 4.1 degrees, before the section was retuned.
+
+Unequal coupling from the emitter buses to the sum lines
+--------------------------------------------------------
+
+In the second draft the I bus ran beside a sum_p strap and the Q bus beside a sum_n
+strap. About 1 fF of differential coupling a pair fed the sum voltage back into the
+emitters and cost 0.4 degrees of RMS phase error. The collector straps were placed so
+that each I bus lies midway between a sum_p and a sum_n strap and each Q bus is 4.3 um
+from the nearest one, and every emitter strap crosses one strap of each sum line. The
+I buses' couplings to sum_p and sum_n now agree within 0.03 fF.

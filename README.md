@@ -36,8 +36,9 @@ the temperature.
 
 The sum node is loaded by 53 pH inductors to vcc and a 2.7 kohm differential rppd
 resistor. The output bases hang on it through 0.6 pF coupling capacitors and 1.1 kohm
-rppd bias resistors to vb_on, so the node's real part, about 240 ohm differential at
-its peak, comes from rppd and not from the output pair's input. The tank is tuned above
+rppd bias resistors to vb_on. The node's real part is about 240 ohm differential at its
+peak, shared between these resistors, the inductors' loss, the output pair's input and
+the array. The tank is tuned above
 the band, to 65 GHz at tt with the array extracted. The slow HBT corner adds collector
 capacitance and pulls it toward 60 GHz, which makes up for part of that corner's lower
 fT, and the fast corner pushes it away.
