@@ -1,7 +1,7 @@
 * lumped c-l-c pi section per side, 90 degrees at 60 ghz
 * the common-base emitter load is 37.5 ohm real at 60 ghz (simulated, i_h = 1 ma, node
 * resonated by the shunt inductor). l and c start from z0 = 37.5 ohm and were then set by
-* the sparam bench with the array extracted, so that state 4 lags state 0 by 89.5
+* the sparam bench with the array extracted, so that state 4 lags state 0 by 89.8
 * degrees at tt. the mim corners move it by 4 degrees either way.
 .subckt quarter_wave a_p a_n b_p b_n gnd
 

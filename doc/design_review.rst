@@ -134,15 +134,15 @@ locked corners with the array extracted, unless stated.
        input) and the output stage.
      - serious
      - slow_hot and fast_cold were added to the corners. Resistor-loaded sum node tuned
-       above the band, neutralised output pair at 6 mA a side. -1.3 dB at slow_hot,
-       +4.8 dB at fast_cold, +2.2 dB at tt.
+       above the band, neutralised output pair at 6 mA a side. -1.36 dB at slow_hot,
+       +5.00 dB at fast_cold, +2.27 dB at tt.
      - ``sparam`` at the five corners, ``gain_avg_60_db``.
    * - 13
      - The 45 degree state compressed at -13.2 dBm at ff, bcs, 2.625 V and -20 C, where
        the gain is highest and the output stage compresses first.
      - serious
-     - Follows the gain fix, and the output pair carries 6 mA a side. -11.4 dBm at
-       fast_cold, -4.4 to -8.9 dBm at the other corners.
+     - Follows the gain fix, and the output pair carries 6 mA a side. -11.5 dBm at
+       fast_cold, -4.0 to -9.3 dBm at the other corners.
      - ``compression`` at the five corners, ``p1db_in_dbm``.
    * - 14
      - The vb_on drop is PTAT, so at ss, wcs, 85 C and 2.375 V the input pair's
@@ -158,8 +158,8 @@ locked corners with the array extracted, unless stated.
        amplitude ratio of +2.0 dB and 84.3 degrees between states 4 and 0.
      - minor
      - The quarter-wave section and the shunt inductors were set, with the array
-       extracted, to centre the I/Q phase between the MIM corners. 2.9 to 3.9 degrees
-       at the five corners, I/Q phase 84.8 to 93.2 degrees, I/Q ratio -1.1 to +1.1 dB.
+       extracted, to centre the I/Q phase between the MIM corners. 2.9 to 3.7 degrees
+       at the five corners, I/Q phase 85.4 to 93.0 degrees, I/Q ratio -1.1 to +1.0 dB.
      - ``sparam`` at the five corners, ``phase_rms_60_deg``, ``iq_phase_60_deg`` and
        ``iq_gain_60_db``.
    * - 16
@@ -204,7 +204,8 @@ locked corners with the array extracted, unless stated.
        the HBT corner.
      - minor
      - None taken. The README no longer claims that rppd sets it. The gain spread over
-       the five corners is 6.1 dB, within the -2.5 dB floor of the plan.
+       the five corners is 6.4 dB, and its low end, -1.36 dB, is above the plan's -2.5 dB
+       floor.
      - ``sparam`` at the five corners, ``gain_avg_60_db``.
    * - 22
      - ``ref_ratio`` would not catch a stuck vb_on or vb_in after the ramp.

@@ -161,7 +161,7 @@ output pair's input, and in the output stage, whose Miller load also follows the
 corner. The sum node was given 1.1 kohm output bias resistors and a 2.7 kohm
 differential resistor, its tank was tuned above the band so that the slow corner's
 larger collector capacitance pulls it toward 60 GHz, and the output pair was neutralised
-and given 6 mA a side. The average gain now spans -1.3 to +4.8 dB over the five corners
+and given 6 mA a side. The average gain now spans -1.4 to +5.0 dB over the five corners
 with the array extracted.
 
 Output pair over-neutralised at the fast corner
@@ -227,7 +227,7 @@ Quarter-wave phase with the array extracted
 The extracted emitter nets carry 15.5 fF each against the 6 fF estimate, and the I/Q
 phase difference fell from 90.5 to 82.3 degrees at tt. The shunt inductors were cut from
 400 to 350 pH and the section's capacitors raised from 60 to 64 fF, which gives
-89.5 degrees at tt and 84.8 to 93.2 degrees over the corners. The section had gone from
+89.8 degrees at tt and 85.4 to 93.0 degrees over the corners. The section had gone from
 55 fF and 105 pH to 60 fF and 95 pH earlier, when the schematic was centred between the
 MIM corners.
 
@@ -268,3 +268,17 @@ emitters and cost 0.4 degrees of RMS phase error. The collector straps were plac
 that each I bus lies midway between a sum_p and a sum_n strap and each Q bus is 4.3 um
 from the nearest one, and every emitter strap crosses one strap of each sum line. The
 I buses' couplings to sum_p and sum_n now agree within 0.03 fF.
+
+Mismatch worst case from the I/Q split
+--------------------------------------
+
+With the array extracted, the fixed-seed mismatch run gave a worst RMS phase error of
+9.3 degrees at 60 GHz, over the plan's 9 degrees, and sample 16 had an I/Q amplitude
+ratio of -4.2 dB. The same sample with the input pair's mismatch turned off gave
+3.8 degrees, and separate emitter resistors for the two halves of a side changed it by
+less than 0.1 degree. The current of each half follows the area of its one device, which
+the kit draws with 10 % sigma for each instance, and a Q half that runs low also raises
+the common-base load behind the pi section. Each half is now two instances. The total
+device area doubled and the pair's own emitter resistance halved, so the external
+degeneration went from 12 to 20 ohm to keep the gain and the compression point. The
+worst of the 30 samples is now 6.4 degrees.

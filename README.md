@@ -60,35 +60,51 @@ pair stays saturated at the smallest drop.
 
 ## Results
 
-All figures are from the schematic (transistor level, kit models, estimated wire loads),
-with the VGA array not yet drawn. The tt column is from `make results`, which runs
-`signoff sim signoff/onevane.toml` on every bench with `--corner tt --samples 0`. The
-corner columns are from the same command with `--corner slow_cold,fast_hot`, and the
-mismatch row from `signoff sim signoff/onevane.toml sparam --corner tt --samples 30`.
+The figures below are from the channel with the drawn steering array extracted
+(capacitance only, layout/vga_array.py) and every other block at transistor level from
+its schematic, with the estimated wire loads of onevane.sp. The corner columns are from
+`signoff sim signoff/onevane.toml BENCH --corner tt,slow_cold,fast_hot,slow_hot,fast_cold
+--samples 0`, run on every bench, and the mismatch row from
+`signoff sim signoff/onevane.toml sparam --corner tt --samples 30`. `bash .ci/run` gives
+the same figures. The corners are those of the specification's lock: slow_cold (ss,
+wcs, 2.375 V, -20 C), fast_hot (ff, bcs, 2.625 V, 85 C), slow_hot (ss, wcs, 2.375 V,
+85 C) and fast_cold (ff, bcs, 2.625 V, -20 C).
 
-| row | specification | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| RMS phase error at 60 GHz | at most 11.25 deg | 3.44 deg | 2.93 deg | 5.66 deg |
-| RMS phase error at 57 GHz | at most 14 deg | 3.71 deg | 3.08 deg | 6.46 deg |
-| RMS phase error at 64 GHz | at most 14 deg | 3.83 deg | 3.45 deg | 5.47 deg |
-| RMS gain error at 60 GHz | at most 1.7 dB | 0.49 dB | 0.45 dB | 0.94 dB |
-| average insertion gain at 60 GHz | at least -4 dB | 0.01 dB | -3.52 dB | 3.11 dB |
-| input P1dB, 45 degree state | at least -14 dBm | -8.4 dBm | -9.0 dBm | -8.4 dBm |
-| worst RMS phase error, 30 mismatch samples | at most 13 deg | 7.19 deg | | |
-| power | at most 65 mW at tt | 34.8 mW | 24.9 mW | 49.0 mW |
-| highest Vce at 2.625 V | at most 1.5 V | 1.39 V | 1.41 V | 1.40 V |
-| states in place through the decoder | 16 | 16 | 16 | 16 |
-| start-up ratio, worst of three runs | 0.9 to 1.1 | 1.00 | 1.00 | 1.00 |
-| least bias loop phase margin | at least 45 deg | 76.1 deg | 76.5 deg | 75.5 deg |
-| least mu, 1 to 200 GHz, 16 states | at least 1 | 1.005 | 1.006 | 1.004 |
-| model against transistors | at most 3 deg | not built | | |
-| decoder bench, reset test and flow | 0 failures, slack at least 0 | not built | | |
+| row | specification | tt | slow_cold | fast_hot | slow_hot | fast_cold |
+|---|---|---|---|---|---|---|
+| RMS phase error at 60 GHz | at most 11.25 deg | 2.94 | 3.68 | 3.69 | 3.60 | 3.63 |
+| RMS phase error at 57 GHz | at most 14 deg | 3.39 | 4.33 | 4.38 | 3.89 | 4.38 |
+| RMS phase error at 64 GHz | at most 14 deg | 3.66 | 3.93 | 4.02 | 4.44 | 3.56 |
+| RMS gain error at 60 GHz | at most 1.7 dB | 0.42 | 0.58 | 0.59 | 0.55 | 0.55 |
+| average insertion gain at 60 GHz | at least -4 dB | 2.27 | 0.90 | 3.22 | -1.36 | 5.00 |
+| input P1dB, 45 degree state (dBm) | at least -14 dBm | -7.7 | -9.3 | -6.3 | -4.0 | -11.5 |
+| worst RMS phase error, 30 mismatch samples | at most 13 deg | 6.38 | | | | |
+| power (mW) | at most 65 mW at tt | 44.9 | 32.1 | 63.5 | 48.0 | 42.2 |
+| highest Vce at 2.625 V (V) | at most 1.5 V | 1.31 | 1.40 | 1.28 | 1.23 | 1.42 |
+| states in place through the decoder | 16 | 16 | 16 | 16 | 16 | 16 |
+| start-up ratio, worst of three runs | 0.9 to 1.1 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 |
+| least bias loop phase margin (deg) | at least 45 deg | 76.8 | 77.3 | 76.0 | 80.7 | 74.2 |
+| least mu, 1 to 200 GHz, 16 states | at least 1 | 1.005 | 1.006 | 1.004 | 1.006 | 1.004 |
+| model against transistors | at most 3 deg | not built | | | | |
+| decoder bench, reset test and flow | 0 failures, slack at least 0 | not built | | | | |
 
-The I/Q phase difference between states 4 and 0 is 88.6 degrees at tt (90.6 at
-slow_cold, 84.3 at fast_hot), and the I/Q amplitude ratio 0.65 dB (-0.46 and 2.02 dB).
-The function bench's own RMS phase error over the 16 strobed states is 3.39 degrees at tt.
-The switched base nets settle within 5 mV in 8.8 ns at tt after a strobe. The design
-target of 0 dB gain at every corner is not met at slow_cold.
+Phase figures are in degrees and gains in dB unless the row says otherwise. The I/Q
+phase difference between states 4 and 0 is 89.8 degrees at tt and 85.4 to 93.0 degrees
+over the corners, and the I/Q amplitude ratio -0.18 dB at tt and -1.10 to +1.00 dB. The
+least mu lies at 1 GHz, where the output is nearly lossless through its coupling
+capacitor, and from 50 to 70 GHz it is 2.63 or more. The function bench's own RMS phase
+error over the 16 strobed states is 2.94 degrees at tt, and the switched base nets
+settle within 5 mV in 4.4 to 7.2 ns after a strobe. The input pair's base-collector
+voltage is 0.05 to 0.07 V at every corner and both supply ends. The stretch row, 7
+degrees at 60 GHz at tt, is met. The design target of 0 dB gain at every corner is not
+met at slow_hot (-1.36 dB), and the power is over the plan's 35 mW target.
+
+The same benches with `--schematic`, where the array has no wiring at all because its
+estimated loads left onevane.sp when it was drawn, give 4.1 to 6.3 degrees RMS phase
+error at 60 GHz, an average gain of -4.4 dB at slow_hot, and 14 states in place at
+slow_cold and slow_hot. The emitter and sum nodes are tuned for the extracted
+capacitance (15.5 fF on each emitter net and 19 fF on each sum net), so the unwired
+schematic is off tune and is not the signed-off view.
 
 ## Ports
 
@@ -115,11 +131,13 @@ ports, and the decoder runs beside it in the benches through ngspice's d_cosim.
 |---|---|
 | circuit/ | one SPICE subcircuit a block, and the top cell onevane.sp |
 | rtl/ | decoder.sv |
-| bench/ | ngspice decks, one a bench |
+| layout/ | the gdstk script that draws the steering array, its picture script, and the step that gives the extracted array the schematic's thermal setting |
+| bench/ | ngspice decks, one a bench, and the control levels they share |
 | measure/ | Python measurements run after each bench |
-| signoff/ | sign-off configuration, locked limits and the pending list |
-| tests/ | unit tests of the measurements and of the benches' state tables |
-| doc/ | design review and design failures |
+| signoff/ | sign-off configurations, locked limits and the pending list |
+| corners/ | the crossed-corner configuration and the script that records it |
+| tests/ | unit tests of the measurements, the benches' state tables and instance order, and the planted faults |
+| doc/ | design review, design failures, the crossed-corner record and the layout picture |
 
 ## Use
 
@@ -137,4 +155,16 @@ The tests:
 
     make setup test
 
+The drawn array and its extraction are built by `make layout` and `make extract`
+(both part of `make all`). `make extract` runs Magic's extraction through
+`signoff extract layout/magic.toml vga_array` and writes the netlist that both sign-off
+configurations simulate, with the schematic's selft = 0 and dtemp on every device,
+because the extraction keeps sizes but not those instance parameters. `make layout-plot`
+redraws doc/vga_array_layout.png with KLayout.
+
+The crossings of device and passive corners run outside CI with `make crossed`, which
+rewrites doc/crossed_corners.rst.
+
 The full sign-off over corners and the mismatch run, as CI runs it, is `bash .ci/run`.
+It signs off signoff/onevane.toml (every row, with the array extracted) and
+signoff/vga_array.toml (the drawn array's DRC, LVS and its row).
