@@ -2,16 +2,18 @@ Onevane bias loop gains
 .param vac=0 iac=0
 vcc vcc 0 {vdd}
 
+* the kit's self-heating model lost the operating point of these loads at ss mos, bcs hbt
+* and -20 c, so each takes selft=0 with dtemp set to its own dissipation times rth at 27 c
 .subckt tail_unit c b gnd
-xq c b e gnd npn13G2 Nx=1
+xq c b e gnd npn13G2 Nx=1 selft=0 dtemp=1.1
 xr e gnd gnd rppd w=2u l=2.82u
 .ends tail_unit
 
 * on vga devices, on the opened vb_on loop
-xvip vcc on i_p 0 npn13G2 Nx=4
-xvin vcc on i_n 0 npn13G2 Nx=4
-xvqp vcc on q_p 0 npn13G2 Nx=4
-xvqn vcc on q_n 0 npn13G2 Nx=4
+xvip vcc on i_p 0 npn13G2 Nx=4 selft=0 dtemp=3.1
+xvin vcc on i_n 0 npn13G2 Nx=4 selft=0 dtemp=3.1
+xvqp vcc on q_p 0 npn13G2 Nx=4 selft=0 dtemp=3.1
+xvqn vcc on q_n 0 npn13G2 Nx=4 selft=0 dtemp=3.1
 xip1 i_p vb_tail 0 tail_unit
 xip2 i_p vb_tail 0 tail_unit
 xip3 i_p vb_tail 0 tail_unit
@@ -28,8 +30,8 @@ xqn3 q_n vb_tail 0 tail_unit
 * output pair on the opened vb_on loop
 rbop on outbp 1.1k
 rbon on outbn 1.1k
-xop vcc outbp outep 0 npn13G2 Nx=6
-xon vcc outbn outen 0 npn13G2 Nx=6
+xop vcc outbp outep 0 npn13G2 Nx=6 selft=0 dtemp=16
+xon vcc outbn outen 0 npn13G2 Nx=6 selft=0 dtemp=16
 xope1 outep vb_tail 0 tail_unit
 xope2 outep vb_tail 0 tail_unit
 xope3 outep vb_tail 0 tail_unit
@@ -82,10 +84,10 @@ xone24 outen vb_tail 0 tail_unit
 * input pair on the opened vb_in loop
 rbasep in basep 2k
 rbasen in basen 2k
-xpip vcc basep common 0 npn13G2 Nx=1
-xpqp vcc basep common 0 npn13G2 Nx=1
-xpin vcc basen common 0 npn13G2 Nx=1
-xpqn vcc basen common 0 npn13G2 Nx=1
+xpip vcc basep common 0 npn13G2 Nx=1 selft=0 dtemp=6.2
+xpqp vcc basep common 0 npn13G2 Nx=1 selft=0 dtemp=6.2
+xpin vcc basen common 0 npn13G2 Nx=1 selft=0 dtemp=6.2
+xpqn vcc basen common 0 npn13G2 Nx=1 selft=0 dtemp=6.2
 xpair1 common vb_tail 0 tail_unit
 xpair2 common vb_tail 0 tail_unit
 xpair3 common vb_tail 0 tail_unit
@@ -162,7 +164,7 @@ xtu58 tailc tail 0 tail_unit
 xtu59 tailc tail 0 tail_unit
 xtu60 tailc tail 0 tail_unit
 
-* off vga devices on the opened vb_off loop, after every self-heating npn13G2
+* off vga devices on the opened vb_off loop
 xfip vcc off i_p 0 npn13G2 Nx=8 selft=0 $ carries no current
 xfin vcc off i_n 0 npn13G2 Nx=8 selft=0 $ carries no current
 xfqp vcc off q_p 0 npn13G2 Nx=8 selft=0 $ carries no current

@@ -131,10 +131,12 @@ let vr = op1.vr_point
 wrdata workpoint.txt vr
 
 * supply from 0 V in 1 us
+* a 2 ns step keeps the solver from stepping over the tails' turn-on near 0.65 us, where
+* a 10 ns step collapsed to 1e-20 s at fast_hot and at ff with slow HBTs at 85 c
 alterparam tramp=1u
 alterparam held=0
 reset
-tran 10n 20u uic
+tran 2n 20u uic
 let vr = v(xbias.ptat_top)
 wrdata startup_fast_ramp.txt vr
 
@@ -149,7 +151,7 @@ wrdata startup_slow_ramp.txt vr
 alterparam tramp=1u
 alterparam held=1
 reset
-tran 10n 25u uic
+tran 2n 25u uic
 let vr = v(xbias.ptat_top)
 wrdata startup_held_off.txt vr
 .endc

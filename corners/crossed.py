@@ -82,7 +82,7 @@ def simulate(name, out):
     benches = CROSSINGS[name]
     folder = out / name
     shutil.rmtree(folder, ignore_errors=True)
-    command = ["signoff", "sim", CONFIG, *benches, "--corner", name, "--samples", "0", "--schematic", "-j", "1", "--out", str(folder)]
+    command = ["signoff", "sim", CONFIG, *benches, "--corner", name, "--samples", "0", "-j", "1", "--out", str(folder)]
     start = time.monotonic()
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     seconds = time.monotonic() - start
@@ -140,6 +140,7 @@ def read_values(path):
             raise RecordError(f"{path}: cannot read {row}") from None
         if not math.isfinite(value):
             raise RecordError(f"{path}: {row['row']} is {value}")
+        # signoff names the kind models view "schematic" whether or not a cell is extracted
         if row["netlist"] != "schematic":
             raise RecordError(f"{path}: {row['row']} comes from the {row['netlist']} netlist, which the record does not describe")
         values.setdefault(row["row"], []).append((row["where"], value, row["unit"]))
@@ -345,8 +346,9 @@ The five sign-off corners move the MOS devices, the HBTs and the passives togeth
 crossings below set them against each other within the supply and temperature ranges of
 the specification, and run the benches of the blocks that each one moves, once. They run
 outside CI from ``{COMMAND}``, which calls ``signoff sim {CONFIG}`` with
-``--corner CROSSING --samples 0 --schematic`` once for each crossing. Every figure is from the
-schematic (transistor level, kit models, estimated wire loads), the VGA array included.
+``--corner CROSSING --samples 0`` once for each crossing. Every figure is from the
+channel with the drawn steering array extracted (capacitance only) and every other block
+at transistor level from its schematic, with the estimated wire loads outside the array.
 The logs and run folders are left in build/crossed/.
 
 Crossings
