@@ -141,9 +141,11 @@ let vr = v(xbias.ptat_top)
 wrdata startup_fast_ramp.txt vr
 
 * supply from 0 V in 10 ms, too slow for displacement current to start the core
+* a 2 us step for the same reason as the 2 ns one above: with 10 us the step collapsed at
+* slow_hot in a copy without the start-up device
 alterparam tramp=10m
 reset
-tran 5u 10.2m 0 10u uic
+tran 2u 10.2m 0 2u uic
 let vr = v(xbias.ptat_top)
 wrdata startup_slow_ramp.txt vr
 

@@ -282,3 +282,16 @@ the common-base load behind the pi section. Each half is now two instances. The 
 device area doubled and the pair's own emitter resistance halved, so the external
 degeneration went from 12 to 20 ohm to keep the gain and the compression point. The
 worst of the 30 samples is now 6.4 degrees.
+
+Start-up runs stopped on a collapsed time step
+----------------------------------------------
+
+After vb_in moved to the follower, the start-up bench's 1 us ramp stopped on a time step
+of 1e-20 s near 0.65 us at fast_hot and at ff MOS with slow HBTs at 85 C, and the 10 ms
+ramp of a copy without the start-up device stopped at 2.2 ms at slow_hot, each with
+trouble at the input pair's base. A crash is no catch, so the planted start-up fault was
+lost at that corner. The runs now take a 2 ns step in the 1 us ramps and a 2 us step in
+the 10 ms ramp. Every run completes at the five corners and the four crossings, the
+clean channel gives a ratio of 1.00 and the copy without the start-up device 1.7e-7 to
+7.0e-7. The bench's loads for the stability bench take selft = 0 with dtemp for the same
+kind of reason, after its operating point was lost at ss MOS, bcs HBT and -20 C.
