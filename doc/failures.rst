@@ -293,5 +293,5 @@ trouble at the input pair's base. A crash is no catch, so the planted start-up f
 lost at that corner. The runs now take a 2 ns step in the 1 us ramps and a 2 us step in
 the 10 ms ramp. Every run completes at the five corners and the four crossings, the
 clean channel gives a ratio of 1.00 and the copy without the start-up device 1.7e-7 to
-7.0e-7. The bench's loads for the stability bench take selft = 0 with dtemp for the same
-kind of reason, after its operating point was lost at ss MOS, bcs HBT and -20 C.
+7.0e-7. For a similar reason the stability bench's load devices now take selft = 0 with
+dtemp, after its operating point was lost at ss MOS, bcs HBT and -20 C.
