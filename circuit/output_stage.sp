@@ -2,9 +2,9 @@
 .subckt output_stage sum_p sum_n out_p out_n vcc gnd vb_on vb_tail
 
 * sum-node load
-* the resistors, not the output base, set the real part, and 53 ph puts the tank at
-* 65 ghz at tt with the extracted array. the slow hbt corner adds collector capacitance
-* and pulls it to 63 ghz, which makes up for part of its lower ft.
+* the resistors share the real part with the inductor loss and the output base, and
+* 53 ph puts the tank at 65 ghz at tt with the extracted array. the slow hbt corner adds
+* collector capacitance and pulls it to 63 ghz, which makes up for part of its lower ft.
 xls_p sum_p vcc gnd inductor l=53p cpar=4f
 xls_n sum_n vcc gnd inductor l=53p cpar=4f
 xrs sum_p sum_n gnd rppd w=1u l=10u $ 2.7 kohm differential
