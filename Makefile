@@ -2,7 +2,7 @@ IVERILOG ?= iverilog
 PYTHON ?= python3
 BENCHES = sparam rf_stability compression operating function startup stability
 
-.PHONY: all setup test layout extract layout-plot results signoff crossed clean
+.PHONY: all setup test layout extract layout-plot results signoff crossed flow clean
 
 all: build/rtl/decoder.vvp extract
 
@@ -39,6 +39,10 @@ signoff: all
 # crossings of the device and passive corners, outside CI, recorded in doc/crossed_corners.rst
 crossed: all
 	$(PYTHON) corners/crossed.py -j 4
+
+# the decoder through the stock OpenROAD flow, into build/flow
+flow:
+	bash flow/run.sh build/flow
 
 clean:
 	rm -rf build
