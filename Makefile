@@ -2,7 +2,7 @@ IVERILOG ?= iverilog
 PYTHON ?= python3
 BENCHES = sparam rf_stability compression operating function startup stability
 
-.PHONY: all setup test layout extract layout-plot results signoff crossed flow clean
+.PHONY: all setup test layout extract layout-plot results signoff crossed flow records datasheet touchstone clean
 
 all: build/rtl/decoder.vvp extract
 
@@ -23,7 +23,7 @@ layout-plot: layout
 	klayout -zz -r layout/plot.py
 
 setup:
-	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy scikit-rf pytest gdstk
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy scipy scikit-rf pytest gdstk matplotlib
 
 test:
 	$(PYTHON) -m pytest -q
@@ -39,6 +39,23 @@ signoff: all
 # crossings of the device and passive corners, outside CI, recorded in doc/crossed_corners.rst
 crossed: all
 	$(PYTHON) corners/crossed.py -j 4
+
+# the fitted model over the band and through a power sweep of every state, at each corner,
+# recorded in doc/records.rst
+records: all
+	$(PYTHON) model/records.py -j 4
+
+# datasheet plots of the typical corner in doc/, from the sparam, compression and mismatch runs
+datasheet: all
+	signoff sim signoff/onevane.toml sparam --corner tt --samples 0 -j 4 --out build/datasheet/sparam
+	signoff sim signoff/onevane.toml compression --corner tt --samples 0 -j 4 --out build/datasheet/compression
+	signoff sim signoff/onevane.toml sparam --corner tt --samples 30 -j 4 --out build/datasheet/mismatch
+	$(PYTHON) -m measure.datasheet --runs build/datasheet --out doc
+
+# touchstone files of the 16 states at the typical corner, in build/touchstone
+touchstone: all
+	signoff sim signoff/onevane.toml rf_stability --corner tt --samples 0 -j 4 --out build/touchstone/run
+	$(PYTHON) -m measure.touchstone --run build/touchstone/run --out build/touchstone
 
 # the decoder through the stock OpenROAD flow, into build/flow
 flow:

@@ -295,3 +295,34 @@ the 10 ms ramp. Every run completes at the five corners and the four crossings, 
 clean channel gives a ratio of 1.00 and the copy without the start-up device 1.7e-7 to
 7.0e-7. For a similar reason the stability bench's load devices now take selft = 0 with
 dtemp, after its operating point was lost at ss MOS, bcs HBT and -20 C.
+
+Model block runs lost in source stepping
+----------------------------------------
+
+The first array block of the model bench fed the emitter nodes from ideal DC current
+sources. Its operating point failed at once without a node guess, and with one, 12 of 20
+operating points still needed source stepping, so each AC run of the block took 5 to
+16 s at tt. The input pair's own collectors now bias the array through 1 H feeds, which
+are open at 60 GHz, and the drives are AC only. Each operating point then converges by
+gmin stepping, as in the channel, and the bench's block runs take about a minute.
+
+Model block runs lost at the hot corners
+----------------------------------------
+
+The output-stage block, with the bias block listed first, lost its transient operating
+point at fast_hot and slow_hot. The bias block's selft = 0 devices took the temperature
+rise of a self-heating device evaluated after them, as found before in the channel. The
+bias block and the array now come last in every block deck, and the instance-order test
+reads the model's decks too.
+
+Model compression 4 dB early with a tanh law
+--------------------------------------------
+
+The first compression law was a tanh on the input pair's half current and on the output
+stage's side current, with those DC currents as the limits. The model's 45 degree state
+compressed at -11.7 dBm against the transistors' -7.7 dBm at tt. A tone sweep of the
+input pair block showed a softer knee than a tanh, and at the deepest drive a
+fundamental of 1.7 times the DC half current, which no limiter at that current can pass.
+The cause of the higher limit was not traced. Each law is now a soft limiter
+x / (1 + |x|^2p)^(1/2p), whose sharpness p and limit are both fitted to a tone sweep of
+its own block. The model then gives -7.3 dBm at tt.

@@ -81,7 +81,10 @@ def test_top_cell_order():
     assert misplaced(devices) == []
 
 
-DECKS = sorted(path.name for path in (ROOT / "bench").glob("*.sp") if re.search(r"^\.end$", path.read_text(), re.M | re.I))
+# every deck of transistors: the model's verilog-a decks hold none
+DECKS = sorted(str(path.relative_to(ROOT / "bench")) for pattern in ("*.sp", "model/*.sp")
+               for path in (ROOT / "bench").glob(pattern)
+               if re.search(r"^\.end$", path.read_text(), re.M | re.I) and "pre_osdi" not in path.read_text())
 
 
 @pytest.mark.parametrize("deck", DECKS)
@@ -90,7 +93,7 @@ def test_bench_order(deck):
 
 
 def test_every_deck_is_read():
-    assert len(DECKS) >= 7 and "controls.sp" not in DECKS
+    assert len(DECKS) >= 10 and "controls.sp" not in DECKS and "model/paths.sp" in DECKS
 
 
 def test_held_block_before_a_heated_device_is_reported():

@@ -1,0 +1,200 @@
+"""Records too long for CI, from the Verilog-A model fitted at each corner.
+
+Runs the model bench and the transistor compression bench through signoff, then the
+fitted model over 50 to 70 GHz and through an input power sweep of every state, and
+writes doc/records.rst. A step that fails is recorded with its message.
+"""
+import argparse
+import csv
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import spicedata, tone, vectorsum  # noqa: E402
+from measure.spicedata import MeasureError  # noqa: E402
+
+CORNERS = ["tt", "slow_cold", "fast_hot", "slow_hot", "fast_cold"]
+STATES = 16
+TONES = 15
+WINDOW = 150e-12
+BAND = np.arange(50e9, 70.1e9, 2e9)
+LIMITS = {57e9: 14.0, 60e9: 11.25, 64e9: 14.0}
+FIGURES = ["phase_diff_max_deg", "model_phase_rms_60_deg", "channel_phase_rms_60_deg",
+           "model_gain_avg_60_db", "channel_gain_avg_60_db"]
+
+
+def run(command, log):
+    with open(log, "w") as stream:
+        return subprocess.run(command, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT).returncode
+
+
+def printed_figures(folder):
+    """Figures that the model command printed, from its log."""
+    figures = {}
+    log = folder / "command.log"
+    if not log.is_file():
+        raise MeasureError(f"{log}: missing")
+    for line in log.read_text().splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals and name in FIGURES:
+            figures[name] = float(value)
+    missing = [name for name in FIGURES if name not in figures]
+    if missing:
+        raise MeasureError(f"{log}: no {', '.join(missing)}")
+    return figures
+
+
+def band(folder):
+    """Model RMS phase and gain error and average gain at each band frequency."""
+    responses = []
+    for state in range(STATES):
+        data = spicedata.read(folder / f"model_{state}.txt", ("frequency", "s21"))
+        frequency = np.real(data["frequency"])
+        responses.append([data["s21"][int(np.argmin(np.abs(frequency - target)))] for target in BAND])
+    responses = np.array(responses)
+    return [(vectorsum.phase_rms(responses[:, index]), vectorsum.gain_rms(responses[:, index]),
+             vectorsum.gain_average(responses[:, index])) for index in range(len(BAND))]
+
+
+def model_compression(folder, work):
+    """Input 1 dB point of every state of the fitted model."""
+    work.mkdir(parents=True, exist_ok=True)
+    shutil.copy(folder / "onevane.osdi", work / "onevane.osdi")
+    deck = (ROOT / "bench/model/compression.sp").read_text().splitlines()
+    deck = [deck[0], f".include {folder / 'channel_card.sp'}"] + deck[1:]
+    (work / "compression.sp").write_text("\n".join(deck) + "\n")
+    result = subprocess.run(["ngspice", "-b", "compression.sp"], cwd=work, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise MeasureError(f"ngspice failed on the model's compression deck in {work}")
+
+    points = []
+    for state in range(STATES):
+        power_in, gain = [], []
+        for step in range(TONES):
+            data = spicedata.read(work / f"tone_{state}_{step}.txt", ("time", "vsrc", "vout"))
+            end = data["time"][-1]
+            source = tone.phasor(data["time"], data["vsrc"], 60e9, end - WINDOW, end)
+            output = tone.phasor(data["time"], data["vout"], 60e9, end - WINDOW, end)
+            power_in.append(tone.power_in_dbm(source))
+            gain.append(tone.power_out_dbm(output) - power_in[-1])
+        try:
+            points.append(tone.p1db_in(power_in, gain))
+        except MeasureError as error:
+            points.append(str(error))
+    return points
+
+
+def transistor_p1db(values):
+    with open(values) as stream:
+        return {row["where"]: float(row["value"]) for row in csv.DictReader(stream) if row["row"] == "p1db_in_45"}
+
+
+def table(header, rows):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
+    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
+    return lines + [rule, ""]
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corners", default=",".join(CORNERS))
+    parser.add_argument("-j", "--jobs", type=int, default=4)
+    parser.add_argument("--out", default="build/records")
+    parser.add_argument("--doc", default="doc/records.rst")
+    options = parser.parse_args()
+    corners = options.corners.split(",")
+    out = ROOT / options.out
+    if out.exists():
+        shutil.rmtree(out)
+    out.mkdir(parents=True)
+
+    sim = ["signoff", "sim", "signoff/onevane.toml", "model", "compression", "--corner", ",".join(corners),
+           "--samples", "0", "-j", str(options.jobs), "--out", str(out / "sim")]
+    status = run(sim, out / "sim.log")
+    failures = [] if status == 0 else [f"``{' '.join(sim)}`` exited with {status}; see its log"]
+
+    agreement, sweeps, compression = {}, {}, {}
+    try:
+        transistor = transistor_p1db(out / "sim/spec/values.csv")
+    except (OSError, KeyError, ValueError) as error:
+        transistor = {}
+        failures.append(f"transistor compression figures: {error}")
+    for corner in corners:
+        folder = out / "sim/spec/model" / corner
+        for name, step in (("agreement", lambda: printed_figures(folder)), ("band", lambda: band(folder)),
+                           ("compression", lambda: model_compression(folder, out / "compression" / corner))):
+            try:
+                result = step()
+            except (MeasureError, OSError) as error:
+                failures.append(f"{corner}, {name}: {error}")
+                continue
+            {"agreement": agreement, "band": sweeps, "compression": compression}[name][corner] = result
+
+    lines = [".. generated by model/records.py (make records); edit the script, not this file", "",
+             "Model records", "=============", "",
+             "These records come from the Verilog-A model, fitted at each corner by the model bench",
+             "to its block simulations, with the drawn steering array extracted and the other blocks",
+             "from their schematics. They were made by ``make records``, which runs",
+             f"``{' '.join(sim[:-2])} --out build/records/sim`` and then the fitted model in ngspice.", ""]
+
+    lines += ["Model against transistors at 60 GHz", "-----------------------------------", "",
+              "The phase difference is the worst state's, after the mean difference is removed. The",
+              "transistor columns are the channel's own run inside the model bench.", ""]
+    rows = [[corner] + [f"{agreement[corner][name]:.2f}" for name in FIGURES] for corner in corners if corner in agreement]
+    lines += table(["corner", "phase diff (deg)", "model rms (deg)", "channel rms (deg)", "model gain (dB)",
+                    "channel gain (dB)"], rows)
+
+    lines += ["Band sweep of the model", "-----------------------", "",
+              "RMS phase error over the 16 states (degrees) at each frequency. The specification",
+              "sets 11.25 degrees at 60 GHz and 14 degrees at 57 and 64 GHz and nothing outside;",
+              "a value over those is marked with an asterisk.", ""]
+    header = ["GHz"] + [corner for corner in corners if corner in sweeps]
+    rows = []
+    for index, frequency in enumerate(BAND):
+        row = [f"{frequency / 1e9:.0f}"]
+        for corner in header[1:]:
+            phase = sweeps[corner][index][0]
+            limit = LIMITS.get(frequency)
+            row.append(f"{phase:.2f}" + ("*" if limit is not None and phase > limit else ""))
+        rows.append(row)
+    lines += table(header, rows)
+    lines += ["RMS gain error (dB) and average gain (dB) of the model at each frequency.", ""]
+    rows = [[f"{frequency / 1e9:.0f}"] + [f"{sweeps[corner][index][1]:.2f} / {sweeps[corner][index][2]:.2f}"
+                                          for corner in header[1:]] for index, frequency in enumerate(BAND)]
+    lines += table(header, rows)
+
+    lines += ["Input compression of the model", "------------------------------", "",
+              "Input 1 dB compression point (dBm) of each state at 60 GHz, by transient of the model,",
+              "available power from -24 to +4 dBm. The transistor figure is the compression bench's",
+              "45 degree state (state 2). The specification asks for -14 dBm or more in that state.", ""]
+    rows = []
+    for corner in corners:
+        if corner not in compression:
+            continue
+        points = compression[corner]
+        numbers = [point for point in points if isinstance(point, float)]
+        rows.append([corner, f"{points[2]:.2f}" if isinstance(points[2], float) else "not found",
+                     f"{transistor[corner]:.2f}" if corner in transistor else "not run",
+                     f"{min(numbers):.2f} (state {points.index(min(numbers))})" if numbers else "none",
+                     f"{max(numbers):.2f} (state {points.index(max(numbers))})" if numbers else "none"])
+        failures += [f"{corner}, compression of state {state}: {point}" for state, point in enumerate(points)
+                     if not isinstance(point, float)]
+    lines += table(["corner", "model, state 2", "transistors, state 2", "model, lowest", "model, highest"], rows)
+
+    lines += ["Failures", "--------", ""]
+    lines += [f"- {failure}" for failure in failures] if failures else ["None in this run."]
+    (ROOT / options.doc).write_text("\n".join(lines).rstrip() + "\n")
+    print(f"wrote {options.doc}, {len(failures)} failures")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
