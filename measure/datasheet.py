@@ -50,22 +50,7 @@ def polar_points(frequency, s21, centre=CENTRE, where="s21"):
 
 
 def compression_curve(folder, frequency, fit):
-    folder = Path(folder)
-    runs = post.named_files(folder, "tone")
-    if not runs:
-        raise MeasureError(f"{folder}: no tone_N.txt")
-    if sorted(runs) != sorted(str(level) for level in range(len(runs))):
-        raise MeasureError(f"{folder}: tone files must be numbered from 0 without a gap (found {', '.join(sorted(runs))})")
-
-    power_in, power_out = [], []
-    for level in range(len(runs)):
-        path = runs[str(level)]
-        data = spicedata.read(path, ("time", "vsrc", "vout"))
-        source, output = post.tones(data, frequency, data["time"][-1] - fit, data["time"][-1], path)
-        power_in.append(tone.power_in_dbm(source))
-        power_out.append(tone.power_out_dbm(output))
-    power_in, power_out = np.array(power_in), np.array(power_out)
-    gain = power_out - power_in
+    power_in, power_out, gain = post.compression_curve(Path(folder), frequency, fit)
     return power_in, power_out, gain, tone.p1db_in(power_in, gain)
 
 

@@ -3,7 +3,7 @@ import math
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import least_squares, minimize_scalar
+from scipy.optimize import least_squares
 
 from measure import spicedata, tone, vectorsum
 from measure.spicedata import MeasureError

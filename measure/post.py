@@ -84,7 +84,8 @@ def sparam(directory, options):
     return figures
 
 
-def rf_stability(directory, options):
+def state_networks(directory):
+    """Two-port networks of the 16 states from the forward and reverse runs."""
     networks = []
     for forward_path, reverse_path in zip(state_files(directory, "fwd"), state_files(directory, "rev")):
         forward = spicedata.read(forward_path, ("frequency", "s11", "s21"))
@@ -99,25 +100,37 @@ def rf_stability(directory, options):
         s[:, 0, 1] = complex_vector(reverse, "s12", reverse_path)
         s[:, 1, 1] = complex_vector(reverse, "s22", reverse_path)
         networks.append(skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"), s=s, z0=100))
+    return networks
+
+
+def rf_stability(directory, options):
+    networks = state_networks(directory)
     least, frequency = stability.least_mu(networks)
     band, _ = stability.least_mu(networks, STABILITY_BAND)
     return {"mu_min": least, "mu_min_freq_ghz": frequency / 1e9, "mu_min_band": band}
 
 
-def compression(directory, options):
+def compression_curve(directory, frequency, fit):
+    """Available input power, output power and gain of each drive level, in order."""
     runs = named_files(directory, "tone")
     if not runs:
         raise MeasureError(f"{directory}: no tone_N.txt")
     if sorted(runs) != sorted(str(level) for level in range(len(runs))):
         raise MeasureError(f"{directory}: tone files must be numbered from 0 without a gap (found {', '.join(sorted(runs))})")
 
-    power_in, gain = [], []
+    power_in, power_out = [], []
     for level in range(len(runs)):
         path = runs[str(level)]
         data = spicedata.read(path, ("time", "vsrc", "vout"))
-        source, output = tones(data, options.freq, data["time"][-1] - options.fit, data["time"][-1], path)
+        source, output = tones(data, frequency, data["time"][-1] - fit, data["time"][-1], path)
         power_in.append(tone.power_in_dbm(source))
-        gain.append(tone.power_out_dbm(output) - power_in[-1])
+        power_out.append(tone.power_out_dbm(output))
+    power_in, power_out = np.array(power_in), np.array(power_out)
+    return power_in, power_out, power_out - power_in
+
+
+def compression(directory, options):
+    power_in, _, gain = compression_curve(directory, options.freq, options.fit)
     return {"p1db_in_dbm": tone.p1db_in(power_in, gain)}
 
 

@@ -2,32 +2,15 @@ import argparse
 import sys
 from pathlib import Path
 
-import numpy as np
-import skrf
 
-from measure import post, runfolder, spicedata
+from measure import post, runfolder
 from measure.spicedata import MeasureError
 
 REFERENCE_OHM = 100.0
 
 
 def networks(folder):
-    folder = Path(folder)
-    result = []
-    for forward_path, reverse_path in zip(post.state_files(folder, "fwd"), post.state_files(folder, "rev")):
-        forward = spicedata.read(forward_path, ("frequency", "s11", "s21"))
-        reverse = spicedata.read(reverse_path, ("frequency", "s12", "s22"))
-        frequency = forward["frequency"]
-        if len(frequency) != len(reverse["frequency"]) or not np.allclose(frequency, reverse["frequency"], rtol=1e-9, atol=0):
-            raise MeasureError(f"{forward_path.name} and {reverse_path.name} hold different frequencies")
-
-        s = np.empty((len(frequency), 2, 2), dtype=complex)
-        s[:, 0, 0] = post.complex_vector(forward, "s11", forward_path)
-        s[:, 1, 0] = post.complex_vector(forward, "s21", forward_path)
-        s[:, 0, 1] = post.complex_vector(reverse, "s12", reverse_path)
-        s[:, 1, 1] = post.complex_vector(reverse, "s22", reverse_path)
-        result.append(skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"), s=s, z0=REFERENCE_OHM))
-    return result
+    return post.state_networks(Path(folder))
 
 
 def write(states, out, corner, source):

@@ -60,15 +60,14 @@ pair stays saturated at the smallest drop.
 
 ## Results
 
-The figures below are from the channel with the drawn steering array extracted
-(capacitance only, layout/vga_array.py) and every other block at transistor level from
-its schematic, with the estimated wire loads of onevane.sp. The corner columns are from
-`signoff sim signoff/onevane.toml BENCH --corner tt,slow_cold,fast_hot,slow_hot,fast_cold
---samples 0`, run on every bench, and the mismatch row from
-`signoff sim signoff/onevane.toml sparam --corner tt --samples 30`. `bash .ci/run` gives
-the same figures. The corners are those of the specification's lock: slow_cold (ss,
-wcs, 2.375 V, -20 C), fast_hot (ff, bcs, 2.625 V, 85 C), slow_hot (ss, wcs, 2.375 V,
-85 C) and fast_cold (ff, bcs, 2.625 V, -20 C).
+The figures below are from `signoff run signoff/onevane.toml` on this design, with the
+drawn steering array extracted (capacitance only, layout/vga_array.py) and every other
+block at transistor level from its schematic, with the estimated wire loads of
+onevane.sp. `bash .ci/run` gives the same figures. The corners are those of the
+specification's lock: slow_cold (ss, wcs, 2.375 V, -20 C), fast_hot (ff, bcs, 2.625 V,
+85 C), slow_hot (ss, wcs, 2.375 V, 85 C) and fast_cold (ff, bcs, 2.625 V, -20 C). The
+datasheet, doc/datasheet.rst, holds these figures with the schematic view and the model
+beside them.
 
 | row | specification | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
@@ -79,14 +78,15 @@ wcs, 2.375 V, -20 C), fast_hot (ff, bcs, 2.625 V, 85 C), slow_hot (ss, wcs, 2.37
 | average insertion gain at 60 GHz | at least -4 dB | 2.27 | 0.90 | 3.22 | -1.36 | 5.00 |
 | input P1dB, 45 degree state (dBm) | at least -14 dBm | -7.7 | -9.3 | -6.3 | -4.0 | -11.5 |
 | worst RMS phase error, 30 mismatch samples | at most 13 deg | 6.38 | | | | |
-| power (mW) | at most 65 mW at tt | 44.9 | 32.1 | 63.5 | 48.0 | 42.2 |
-| highest Vce at 2.625 V (V) | at most 1.5 V | 1.31 | 1.40 | 1.28 | 1.23 | 1.42 |
+| power (mW), tt at 2.5 V, the other corners at 2.625 V | at most 65 mW at tt | 44.9 | 35.8 | 63.5 | 53.5 | 42.2 |
+| highest Vce at 2.625 V (V) | at most 1.5 V | 1.31 | 1.39 | 1.28 | 1.23 | 1.42 |
 | states in place through the decoder | 16 | 16 | 16 | 16 | 16 | 16 |
 | start-up ratio, worst of three runs | 0.9 to 1.1 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 |
 | least bias loop phase margin (deg) | at least 45 deg | 76.8 | 77.3 | 76.0 | 80.7 | 74.2 |
 | least mu, 1 to 200 GHz, 16 states | at least 1 | 1.005 | 1.006 | 1.004 | 1.006 | 1.004 |
-| model against transistors | at most 3 deg | not built | | | | |
-| decoder bench, reset test and flow | 0 failures, slack at least 0 | not built | | | | |
+| model against transistors, worst state (deg) | at most 3 deg | 1.23 | 1.28 | 1.02 | 1.50 | 0.73 |
+| decoder bench failures and unknown outputs after reset | 0 | 0 and 0 | | | | |
+| decoder flow: routing violations, slack slow and fast (ns) | 0, at least 0 | 0, 0.096, 0.159 | | | | |
 
 Phase figures are in degrees and gains in dB unless the row says otherwise. The I/Q
 phase difference between states 4 and 0 is 89.8 degrees at tt and 85.4 to 93.0 degrees
@@ -131,18 +131,21 @@ ports, and the decoder runs beside it in the benches through ngspice's d_cosim.
 |---|---|
 | circuit/ | one SPICE subcircuit a block, and the top cell onevane.sp |
 | rtl/ | decoder.sv |
+| model/ | the channel's Verilog-A model for OpenVAF, and the script behind `make records` |
+| flow/ | the decoder's settings and constraints for the stock OpenROAD flow, and the script that runs it |
 | layout/ | the gdstk script that draws the steering array, its picture script, and the step that gives the extracted array the schematic's thermal setting |
-| bench/ | ngspice decks, one a bench, and the control levels they share |
-| measure/ | Python measurements run after each bench |
+| bench/ | ngspice decks, one a bench, the control levels they share, the model bench's block decks, and the decoder's testbench |
+| measure/ | Python measurements run after each bench, the model's fit, the datasheet plots and the Touchstone export |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | corners/ | the crossed-corner configuration and the script that records it |
 | tests/ | unit tests of the measurements, the benches' state tables and instance order, and the planted faults |
-| doc/ | design review, design failures, the crossed-corner record and the layout picture |
+| doc/ | datasheet, design review, design failures, the crossed-corner and model records, and the plots |
 
 ## Use
 
 The project needs `signoff`, the sign-off command installed on the design machines, and
-ngspice with d_cosim, Icarus Verilog and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a
+ngspice with d_cosim, Icarus Verilog, OpenVAF, the OpenROAD flow scripts under
+`$FLOW_HOME` (with Yosys, OpenROAD and KLayout) and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a
 `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failure is on the pending list, `signoff/pending`, which also lists the parts not
 built yet.
@@ -164,6 +167,19 @@ redraws doc/vga_array_layout.png with KLayout.
 
 The crossings of device and passive corners run outside CI with `make crossed`, which
 rewrites doc/crossed_corners.rst.
+
+The model bench (`signoff sim signoff/onevane.toml model --corner tt`) simulates the
+input pair, the steering array with the quarter-wave section, and the output stage on
+their own at the corner, fits model/onevane.va to them, compiles it with OpenVAF and
+compares its 16 states at 60 GHz with the transistor channel. `make records` runs it at
+the five corners and takes the fitted model over 50 to 70 GHz and through an input power
+sweep of every state, into doc/records.rst.
+
+`make datasheet` redraws the plots in doc/ from runs at tt with the array extracted, and
+`make touchstone` writes one .s2p file a state, 1 to 200 GHz at 100 ohm differential,
+into build/touchstone. `make flow` takes rtl/decoder.sv through the stock OpenROAD flow
+for ihp-sg13g2 into build/flow. The decoder's testbench runs with
+`python3 bench/logic.py build/logic`.
 
 The full sign-off over corners and the mismatch run, as CI runs it, is `bash .ci/run`.
 It signs off signoff/onevane.toml (every row, with the array extracted) and
