@@ -172,10 +172,10 @@ locked corners with the array extracted, unless stated.
    * - 17
      - By hand, with the kit's base-collector capacitance, 12 fF of MIM over-neutralises
        the output pair at every HBT corner, and at bcs HBT with wcs MIM by 3.4 fF, which
-       the reviewer put at |S22| of 1.16.
+       the reviewer put at an S22 magnitude of 1.16.
      - serious
      - None taken. Simulated in state 0 from 20 to 120 GHz at ff MOS, bcs HBT, wcs MIM
-       and passives, 27 C and -20 C, the least mu is 1.25 and 1.21 and |S22| at most
+       and passives, 27 C and -20 C, the least mu is 1.25 and 1.21 and the S22 magnitude at most
        0.83. The crossing is in the crossed-corner record.
      - ``make crossed``, crossing ``fast_devices_slow_passives``.
    * - 18

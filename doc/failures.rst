@@ -168,7 +168,7 @@ Output pair over-neutralised at the fast corner
 -----------------------------------------------
 
 The first neutralisation used 16 fF, the pair's full base-collector capacitance at tt.
-At ff, bcs and -20 C it over-neutralised the pair, |S22| reached 1.7 near 70 GHz and the
+At ff, bcs and -20 C it over-neutralised the pair, the magnitude of S22 reached 1.7 near 70 GHz and the
 least mu from 20 to 120 GHz was 0.59 in state 0. With 12 fF and a 130 ohm back
 termination the least mu in that range is 1.33 at all five corners, and 1.21 at ff MOS,
 bcs HBT, wcs MIM and -20 C.
@@ -323,6 +323,6 @@ stage's side current, with those DC currents as the limits. The model's 45 degre
 compressed at -11.7 dBm against the transistors' -7.7 dBm at tt. A tone sweep of the
 input pair block showed a softer knee than a tanh, and at the deepest drive a
 fundamental of 1.7 times the DC half current, which no limiter at that current can pass.
-The cause of the higher limit was not traced. Each law is now a soft limiter
-x / (1 + |x|^2p)^(1/2p), whose sharpness p and limit are both fitted to a tone sweep of
-its own block. The model then gives -7.3 dBm at tt.
+The cause of the higher limit was not traced. Each law is now a soft limiter,
+``x / (1 + |x|^2p)^(1/2p)``, whose sharpness p and limit are both fitted to a tone sweep
+of its own block. The model then gives -7.3 dBm at tt.
