@@ -9,7 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import model, spicedata  # noqa: E402
+from measure import model, post, spicedata  # noqa: E402
 from measure.spicedata import MeasureError  # noqa: E402
 
 STATES = 16
@@ -20,6 +20,7 @@ TOP_LOADS = {
     "front": [],
     "output": ["cw_sp", "cw_sn", "cw_op", "cw_on"],
 }
+
 
 def environment(name):
     value = os.environ.get(name)
@@ -59,17 +60,13 @@ def simulate(work, deck):
     if result.returncode != 0:
         raise MeasureError(f"ngspice failed on {deck.name} (exit {result.returncode}), see {log}")
     for line in log.read_text(errors="replace").splitlines():
-        if "rror" in line and "not found" not in line.lower():
+        if "rror" in line:
             raise MeasureError(f"{deck.name}: {line.strip()}")
 
 
 def at_frequency(path, vector, target):
     data = spicedata.read(path, ("frequency", vector))
-    frequency = np.real(data["frequency"])
-    index = int(np.argmin(np.abs(frequency - target)))
-    if abs(frequency[index] - target) > 1e6:
-        raise MeasureError(f"{path}: no point within 1 MHz of {target / 1e9:g} GHz")
-    return data[vector][index]
+    return data[vector][post.frequency_index(np.real(data["frequency"]), target, path)]
 
 
 def main():

@@ -129,32 +129,18 @@ def save(plt, figure, path):
     Image.open(buffer).convert("RGB").quantize(256).save(path, optimize=True, pnginfo=source)
 
 
-def draw_phase(plt, frequency, delay, corner, path, label):
+def draw_states(plt, frequency, values, ylabel, title, path, label, yticks=None):
     colours = state_colours(plt)
     figure, axes = plt.subplots(figsize=FIGURE_SIZE, dpi=DPI)
     for state in range(post.STATES):
-        axes.plot(frequency / 1e9, delay[state], marker=".", color=colours(state), linewidth=1.2)
+        axes.plot(frequency / 1e9, values[state], marker=".", color=colours(state), linewidth=1.2)
     axes.set_xlabel("frequency (GHz)")
-    axes.set_ylabel("phase delay from state 0 (deg)")
-    axes.set_yticks(np.arange(0, 361, 45))
-    axes.set_ylim(-20, 360)
+    axes.set_ylabel(ylabel)
+    if yticks is not None:
+        axes.set_yticks(yticks)
+        axes.set_ylim(-20, yticks[-1])
     axes.grid(alpha=0.3)
-    axes.set_title(f"Phase of the 16 states, {corner}", fontsize=10)
-    colour_bar(plt, figure, axes, colours)
-    label(figure)
-    figure.subplots_adjust(left=0.11, right=0.98, top=0.92, bottom=0.23)
-    save(plt, figure, path)
-
-
-def draw_gain(plt, frequency, gain, corner, path, label):
-    colours = state_colours(plt)
-    figure, axes = plt.subplots(figsize=FIGURE_SIZE, dpi=DPI)
-    for state in range(post.STATES):
-        axes.plot(frequency / 1e9, gain[state], marker=".", color=colours(state), linewidth=1.2)
-    axes.set_xlabel("frequency (GHz)")
-    axes.set_ylabel("insertion gain |S21| (dB)")
-    axes.grid(alpha=0.3)
-    axes.set_title(f"Gain of the 16 states, {corner}", fontsize=10)
+    axes.set_title(title, fontsize=10)
     colour_bar(plt, figure, axes, colours)
     label(figure)
     figure.subplots_adjust(left=0.11, right=0.98, top=0.92, bottom=0.23)
@@ -244,8 +230,10 @@ def draw(runs, out, config, corner="tt"):
     out.mkdir(parents=True, exist_ok=True)
     paths = [out / name for name in ("phase_states.png", "gain_states.png", "polar_states.png",
                                      "compression_45.png", "mismatch_phase_rms.png")]
-    draw_phase(plt, frequency, delay, corner, paths[0], labels[sparam_run])
-    draw_gain(plt, frequency, gain_db(s21), corner, paths[1], labels[sparam_run])
+    draw_states(plt, frequency, delay, "phase delay from state 0 (deg)", f"Phase of the 16 states, {corner}",
+                paths[0], labels[sparam_run], yticks=np.arange(0, 361, 45))
+    draw_states(plt, frequency, gain_db(s21), "insertion gain |S21| (dB)", f"Gain of the 16 states, {corner}",
+                paths[1], labels[sparam_run])
     draw_polar(plt, magnitude, phase, corner, paths[2], labels[sparam_run])
     draw_compression(plt, *curve, corner, tone_frequency, paths[3], labels[compression_run])
     draw_mismatch(plt, values, bound, corner, paths[4], labels[mismatch_run])

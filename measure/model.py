@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from measure import spicedata, tone, vectorsum
+from measure import post, spicedata, tone, vectorsum
 from measure.spicedata import MeasureError
 
 LOAD = 0.01
@@ -116,10 +116,6 @@ def fit_paths(frequency, h_i, h_q, collector):
     return tuple(values[:4]), tuple(values[4:6]), tuple(values[6:])
 
 
-def _read(directory, name, vectors):
-    return spicedata.read(Path(directory) / name, ("frequency",) + vectors if vectors else ())
-
-
 def _single(directory, name, vector):
     data = spicedata.read(Path(directory) / name, (vector,))
     values = np.atleast_1d(data[vector])
@@ -128,37 +124,38 @@ def _single(directory, name, vector):
     return float(np.real(values[0]))
 
 
-def _same_frequencies(reference, other, name):
-    if len(reference) != len(other) or not np.allclose(reference, other, rtol=1e-9, atol=0):
+def _band(directory, name, vectors, frequency):
+    """Vectors of one AC file, which must hold the input block's frequencies."""
+    data = spicedata.read(Path(directory) / name, ("frequency",) + vectors)
+    other = np.real(data["frequency"])
+    if len(frequency) != len(other) or not np.allclose(frequency, other, rtol=1e-9, atol=0):
         raise MeasureError(f"{name}: its frequencies differ from the input block's")
+    return data
+
+
+def _drive(directory, path, state, frequency):
+    """Node voltage and array sink current of one path's drive in one state."""
+    vector = "vi" if path == "i" else "vqa"
+    data = _band(directory, f"drive_{path}_{state}.txt", (vector, "isum"), frequency)
+    return data[vector], data["isum"]
 
 
 def blocks(directory):
     """Block responses over the band, with the input pair's collectors composed into each path."""
     directory = Path(directory)
-    front = _read(directory, "front_in.txt", ("vd", "iin", "ii", "iq"))
+    front = spicedata.read(directory / "front_in.txt", ("frequency", "vd", "iin", "ii", "iq"))
     frequency = np.real(front["frequency"])
-    collector_data = _read(directory, "front_out.txt", ("ii",))
-    _same_frequencies(frequency, np.real(collector_data["frequency"]), "front_out.txt")
-    collector = collector_data["ii"] / (2 * SOURCE)
+    collector = _band(directory, "front_out.txt", ("ii",), frequency)["ii"] / (2 * SOURCE)
 
     node = {}
     sink = {}
-    for (path, steering), state in DRIVES.items():
-        name = f"drive_{path}_{state}.txt"
-        vector = "vi" if path == "i" else "vqa"
-        data = _read(directory, name, (vector, "isum"))
-        _same_frequencies(frequency, np.real(data["frequency"]), name)
-        impedance = data[vector] / -SOURCE
+    for (path, steering), state in list(DRIVES.items()) + [((path, "dumped"), state) for path, state in DUMPED.items()]:
+        voltage, current = _drive(directory, path, state, frequency)
+        impedance = voltage / -SOURCE
         node[(path, steering)] = -impedance / (1 + collector * impedance)
-        sink[(path, steering)] = data["isum"] / data[vector] / CELLS
-    for path, state in DUMPED.items():
-        name = f"drive_{path}_{state}.txt"
-        vector = "vi" if path == "i" else "vqa"
-        data = _read(directory, name, (vector, "isum"))
-        _same_frequencies(frequency, np.real(data["frequency"]), name)
-        sink[(path, "dumped")] = data["isum"] / data[vector] / CELLS
+        sink[(path, steering)] = current / voltage / CELLS
 
+    # the dumped residual is referred to the node as the straight drive loads it
     transfer = {}
     for path in "iq":
         straight = sink[(path, "straight")] * node[(path, "straight")]
@@ -166,17 +163,10 @@ def blocks(directory):
         transfer[path] = (straight - crossed) / 2
         transfer[path + "_dumped"] = sink[(path, "dumped")] * node[(path, "straight")]
 
-    array_sum = []
-    for state in SUM_STATES:
-        name = f"drive_s_{state}.txt"
-        data = _read(directory, name, ("isum",))
-        _same_frequencies(frequency, np.real(data["frequency"]), name)
-        array_sum.append(data["isum"] / (2 * SOURCE))
-
-    output = _read(directory, "output_fwd.txt", ("vs", "isum", "vo"))
-    _same_frequencies(frequency, np.real(output["frequency"]), "output_fwd.txt")
-    reverse = _read(directory, "output_rev.txt", ("vo", "io"))
-    _same_frequencies(frequency, np.real(reverse["frequency"]), "output_rev.txt")
+    array_sum = [_band(directory, f"drive_s_{state}.txt", ("isum",), frequency)["isum"] / (2 * SOURCE)
+                 for state in SUM_STATES]
+    output = _band(directory, "output_fwd.txt", ("vs", "isum", "vo"), frequency)
+    reverse = _band(directory, "output_rev.txt", ("vo", "io"), frequency)
     output_admittance = reverse["io"] / reverse["vo"]
 
     return {
@@ -200,9 +190,7 @@ def blocks(directory):
 
 def residual_share(frequency, dumped, steering, centre=CENTRE):
     """A dumped cell's residual over a steering cell's current at the centre frequency."""
-    index = int(np.argmin(np.abs(np.asarray(frequency) - centre)))
-    if abs(frequency[index] - centre) > 1e6:
-        raise MeasureError(f"no point within 1 MHz of {centre / 1e9:g} GHz")
+    index = post.frequency_index(np.asarray(frequency), centre, "block responses")
     share = dumped[index] / steering[index]
     return float(share.real), float(share.imag)
 

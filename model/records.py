@@ -16,7 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import spicedata, tone, vectorsum  # noqa: E402
+from measure import post, spicedata, tone, vectorsum  # noqa: E402
 from measure.spicedata import MeasureError  # noqa: E402
 
 CORNERS = ["tt", "slow_cold", "fast_hot", "slow_hot", "fast_cold"]
@@ -56,7 +56,7 @@ def band(folder):
     for state in range(STATES):
         data = spicedata.read(folder / f"model_{state}.txt", ("frequency", "s21"))
         frequency = np.real(data["frequency"])
-        responses.append([data["s21"][int(np.argmin(np.abs(frequency - target)))] for target in BAND])
+        responses.append([data["s21"][post.frequency_index(frequency, target, folder / f"model_{state}.txt")] for target in BAND])
     responses = np.array(responses)
     return [(vectorsum.phase_rms(responses[:, index]), vectorsum.gain_rms(responses[:, index]),
              vectorsum.gain_average(responses[:, index])) for index in range(len(BAND))]
