@@ -1,13 +1,13 @@
 onevane input compression at 60 ghz in the 45 degree state, by transient
 .include $ROOT/circuit/onevane.sp
-
-* supplies
-vsup vcc 0 {vdd}
-vdig vdd_dig 0 {vdd_dig}
+.include $ROOT/bench/supply.sp
 
 * 100 ohm differential source and load
-vsp sp 0 dc 0 sin(0 0.01 60e9)
-vsn sn 0 dc 0 sin(0 -0.01 60e9)
+* the tone rises over a raised-cosine ramp, so the coupling capacitors and the base bias
+* settle from a clean start, and each level is fitted only after they have
+.param amplitude=0.01 ramp=1n freq=60e9
+bsp sp 0 v = amplitude*(time < ramp ? (1 - cos(pi*time/ramp))/2 : 1)*sin(2*pi*freq*time)
+bsn sn 0 v = -amplitude*(time < ramp ? (1 - cos(pi*time/ramp))/2 : 1)*sin(2*pi*freq*time)
 rsp sp in_p 50
 rsn sn in_n 50
 rlp out_p 0 50
@@ -27,18 +27,18 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option noinit
+save v(sp) v(sn) v(out_p) v(out_n)
 
-* available power -24 to -2 dbm in 2 db steps, 100 ohm differential source
-* trapezoidal integration at 0.5 ps keeps the 60 ghz tone within 0.1 db of the ac gain,
-* where gear integration needs 0.2 ps
+* available power in the 100 ohm differential source in dbm below 0, two small-signal
+* levels then 2 db steps through the compression of every corner
+compose below values 24 21 18 16 14 12 10 8 6 4 2
 let step = 0
-while step < 12
-  let pin_dbm = -24 + 2 * step
-  let amplitude = sqrt(8 * 100 * 1e-3 * 10^(pin_dbm / 10)) / 2
-  let negative = -amplitude
-  alter @vsp[sin] = [ 0 $&amplitude 60e9 ]
-  alter @vsn[sin] = [ 0 $&negative 60e9 ]
-  tran 0.5p 300p 0 0.5p
+while step < length(below)
+  let pin_dbm = -below[$&step]
+  let emf = sqrt(8 * 100 * 1e-3 * 10^(pin_dbm / 10)) / 2
+  alterparam amplitude = $&emf
+  reset
+  tran 1p 3.25n 0 1p
   let vsrc = v(sp) - v(sn)
   let vout = v(out_p) - v(out_n)
   wrdata tone_{$&step}.txt vsrc vout

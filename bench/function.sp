@@ -3,25 +3,31 @@ onevane function through the decoder, 16 loads and strobes, 60 ghz tone at the e
 
 * t0 is state 0's strobe edge; state k holds from t0 + k*hold, its tone in the last 0.5 ns
 * tone is the peak differential emf, -33 dbm available
-.param t0=17.5n hold=20n tone=20m freq=60e9
+* the hold must exceed the slowest base settling after a strobe plus the 0.5 ns tone, so
+* that every tone starts on settled bases, and be a whole number of clock periods, at
+* least two, as load and strobe take one rising edge each. 15 ns leaves 3 ns over the
+* slowest settling (11.3 ns, slow_hot). settling is measured against the end of each
+* state, so it reads short when the hold barely covers the rails' tail.
+.param t0=17.5n hold=15n period=5n tone=20m freq=60e9
 
-vcc vcc 0 {vdd}
-vdig vdd_dig 0 {vdd_dig}
+.include $ROOT/bench/supply.sp
 
 xchan in_p in_n out_p out_n vcc vdd_dig 0
 + ctl_i0 ctl_i1 ctl_i2 ctl_i3 ctl_i4 ctl_i5 ctl_i6 ctl_i7 ctl_i8
 + ctl_q0 ctl_q1 ctl_q2 ctl_q3 ctl_q4 ctl_q5 ctl_q6 ctl_q7 ctl_q8 onevane
 
-* control pins: 100 mhz clock, inputs change on falling edges
-vclk clk_src 0 pulse(0 {vdd_dig} {t0-10n} 50p 50p 4.95n 10n)
+* control pins: 200 mhz clock, inputs change on falling edges
+* load is taken on the rising edge one period before each strobe edge, and next_state
+* moves on the falling edge after it
+vclk clk_src 0 pulse(0 {vdd_dig} {t0-2*period} 50p 50p {period/2-50p} {period})
 * rst_n falls after time 0 because icarus sees no edge on a level that is low from the start
 vrst rst_n_src 0 pwl(0 {vdd_dig} 1n {vdd_dig} 1.05n 0 {t0-13.5n} 0 {t0-13.45n} {vdd_dig})
-vload load_src 0 pulse(0 {vdd_dig} {t0-15n} 50p 50p 9.95n {hold})
-vstrobe strobe_src 0 pulse(0 {vdd_dig} {t0-5n} 50p 50p 9.95n {hold})
-vstate0 state0_src 0 pulse(0 {vdd_dig} {t0+5n} 50p 50p {hold-50p} {2*hold})
-vstate1 state1_src 0 pulse(0 {vdd_dig} {t0+hold+5n} 50p 50p {2*hold-50p} {4*hold})
-vstate2 state2_src 0 pulse(0 {vdd_dig} {t0+3*hold+5n} 50p 50p {4*hold-50p} {8*hold})
-vstate3 state3_src 0 pulse(0 {vdd_dig} {t0+7*hold+5n} 50p 50p {8*hold-50p} {16*hold})
+vload load_src 0 pulse(0 {vdd_dig} {t0-1.5*period} 50p 50p {period-50p} {hold})
+vstrobe strobe_src 0 pulse(0 {vdd_dig} {t0-period/2} 50p 50p {period-50p} {hold})
+vstate0 state0_src 0 pulse(0 {vdd_dig} {t0+period/2} 50p 50p {hold-50p} {2*hold})
+vstate1 state1_src 0 pulse(0 {vdd_dig} {t0+hold+period/2} 50p 50p {2*hold-50p} {4*hold})
+vstate2 state2_src 0 pulse(0 {vdd_dig} {t0+3*hold+period/2} 50p 50p {4*hold-50p} {8*hold})
+vstate3 state3_src 0 pulse(0 {vdd_dig} {t0+7*hold+period/2} 50p 50p {8*hold-50p} {16*hold})
 
 rclk clk_src clk 1k
 rrst rst_n_src rst_n 1k
@@ -84,7 +90,9 @@ rload_n out_n 0 50
 
 * xtrtol keeps trtol at its analog default of 7; the xspice bridges would drop it to 1 and
 * lengthen the run by half
-.options method=gear reltol=1e-4 noinit xtrtol=7
+* klu replaces sparse 1.3, which fills in around vcc once the supply sits behind the bond
+* wire and then spends most of the run factoring
+.options method=gear reltol=1e-4 noinit xtrtol=7 klu
 
 .control
 set num_threads=1
@@ -100,7 +108,9 @@ let corner = point - edges*state
 let pace = (1 - index + 2*point) * (gate[4] + (gate[10] - gate[2])*state + 2p*corner)
 alter @vpace[pwl] = pace
 
-save v(source_p) v(source_n) v(out_p) v(out_n) v(xchan.bq0)
+save v(source_p) v(source_n) v(out_p) v(out_n)
++ v(xchan.bi0) v(xchan.bi1) v(xchan.bi2) v(xchan.bi3) v(xchan.bi4) v(xchan.bi5) v(xchan.bi6) v(xchan.bi7) v(xchan.bi8)
++ v(xchan.bq0) v(xchan.bq1) v(xchan.bq2) v(xchan.bq3) v(xchan.bq4) v(xchan.bq5) v(xchan.bq6) v(xchan.bq7) v(xchan.bq8)
 let hold = gate[10] - gate[2]
 let stop = gate[2] + 16*hold
 tran 1p $&stop 0 200p
@@ -111,18 +121,27 @@ set wr_singlescale
 set wr_vecnames
 wrdata function.txt vsrc vout
 
-* settle record: state 1 alone, as its strobe is the first to move bq0 and the record
-* must end on the settled value
-let strobe = gate[10]
-let first = floor(length(time) - mean(time ge strobe - 1n)*length(time) + 0.5)
-let last = floor(mean(time le strobe + hold - 100p)*length(time) - 0.5)
-let settle_time = time[first,last]
-let settle_base = v(xchan.bq0)[first,last]
-setplot new
-let time = tran1.settle_time
-let base = tran1.settle_base
-setscale time
-wrdata settle.txt base
+* every base net over the whole run, as a strobe also kicks the bases it leaves alone
+* through the shared vb_on and vb_off rails
+let bi0 = v(xchan.bi0)
+let bi1 = v(xchan.bi1)
+let bi2 = v(xchan.bi2)
+let bi3 = v(xchan.bi3)
+let bi4 = v(xchan.bi4)
+let bi5 = v(xchan.bi5)
+let bi6 = v(xchan.bi6)
+let bi7 = v(xchan.bi7)
+let bi8 = v(xchan.bi8)
+let bq0 = v(xchan.bq0)
+let bq1 = v(xchan.bq1)
+let bq2 = v(xchan.bq2)
+let bq3 = v(xchan.bq3)
+let bq4 = v(xchan.bq4)
+let bq5 = v(xchan.bq5)
+let bq6 = v(xchan.bq6)
+let bq7 = v(xchan.bq7)
+let bq8 = v(xchan.bq8)
+wrdata settle.txt bi0 bi1 bi2 bi3 bi4 bi5 bi6 bi7 bi8 bq0 bq1 bq2 bq3 bq4 bq5 bq6 bq7 bq8
 shell python3 -c "import time; print('function_wall_s', chr(61), round(time.time() - float(open('wall_start.txt').read()), 1))"
 .endc
 .end

@@ -1,5 +1,6 @@
 """Model bench: block simulations, the model's fit, the model and the transistor channel."""
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -13,13 +14,8 @@ from measure import model, post, spicedata  # noqa: E402
 from measure.spicedata import MeasureError  # noqa: E402
 
 STATES = 16
-# the channel's own shunt inductors and wire loads on the nets that each block deck holds
-TOP_LOADS = {
-    "paths": ["xlsh_i", "xlsh_q", "cw_ip", "cw_in", "cw_qap", "cw_qan", "cw_qp", "cw_qn"]
-    + [f"cw_b{path}{cell}" for path in "iq" for cell in range(9)],
-    "front": [],
-    "output": ["cw_sp", "cw_sn", "cw_op", "cw_on"],
-}
+MARK = "values=channel"
+TOKEN = re.compile(r"(?:\{[^}]*\}|'[^']*'|\S)+")
 
 
 def environment(name):
@@ -29,24 +25,51 @@ def environment(name):
     return value
 
 
-def top_loads(names):
-    """Lines of circuit/onevane.sp for the named instances, with its ground as node 0."""
-    lines = {}
-    for line in (ROOT / "circuit/onevane.sp").read_text().splitlines():
-        fields = line.split()
-        if fields and fields[0].lower() in names:
-            lines[fields[0].lower()] = " ".join("0" if field == "gnd" else field for field in fields)
-    missing = [name for name in names if name not in lines]
-    if missing:
-        raise MeasureError(f"circuit/onevane.sp has no {', '.join(missing)}")
-    return [lines[name] for name in names]
+def channel_instances(path=ROOT / "circuit/onevane.sp"):
+    """Fields of every instance line in the channel, continuations joined and comments dropped."""
+    statements = []
+    for line in Path(path).read_text().splitlines():
+        line = line.split(" $ ")[0].rstrip()
+        if line.startswith("+") and statements:
+            statements[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            statements.append(line)
+    return {fields[0].lower(): fields for fields in map(TOKEN.findall, statements) if not fields[0].startswith(".")}
 
 
-def write_deck(work, source, name, header, netlist, params=None, loads=()):
+def parts(fields):
+    """Nodes, model and values of an instance line; a plain r, c or l has no model."""
+    if fields[0][0].lower() == "x":
+        plain = [field for field in fields[1:] if "=" not in field]
+        return plain[:-1], plain[-1], [field for field in fields[1:] if "=" in field]
+    return fields[1:3], None, fields[3:]
+
+
+def channel_values(line, instances):
+    """A deck line ending in the mark, with the channel's values of the instance of the same name."""
+    fields = TOKEN.findall(line)
+    if fields[-1] != MARK:
+        raise MeasureError(f"{MARK} must end its line: {line}")
+    name = fields[0].lower()
+    if name not in instances:
+        raise MeasureError(f"circuit/onevane.sp has no {fields[0]}")
+    nodes, model, _ = parts(fields[:-1])
+    channel_nodes, channel_model, values = parts(instances[name])
+    if model != channel_model or len(nodes) != len(channel_nodes):
+        raise MeasureError(f"{fields[0]} is a {channel_model or 'plain device'} with {len(channel_nodes)} nodes "
+                           f"in circuit/onevane.sp: {line}")
+    if not values:
+        raise MeasureError(f"{fields[0]} has no value in circuit/onevane.sp")
+    return " ".join(fields[:-1] + values)
+
+
+def write_deck(work, source, name, header, netlist, params=None, instances=None):
     text = source.read_text().replace("$ROOT", str(ROOT)).splitlines()
+    if any(MARK in line for line in text):
+        instances = instances if instances is not None else channel_instances()
+        text = [channel_values(line, instances) if MARK in line and not line.startswith("*") else line for line in text]
     lines = [text[0], f".include {header}", f".include {netlist}"]
     lines += [f".param {key}={value:.9g}" for key, value in (params or {}).items()]
-    lines += list(loads)
     lines += text[1:]
     deck = work / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
@@ -76,13 +99,13 @@ def main():
     decks = ROOT / "bench/model"
 
     # array and pi section on the input pair's own bias, then the input pair at the array's level
-    deck = write_deck(work, decks / "paths.sp", "paths", header, netlist, loads=top_loads(TOP_LOADS["paths"]))
+    deck = write_deck(work, decks / "paths.sp", "paths", header, netlist)
     simulate(work, deck)
-    level = spicedata.read(work / "paths_op_0.txt", ("emitter_level",))["emitter_level"]
+    level = spicedata.read(work / "paths_op_0.txt", ("collector_level",))["collector_level"]
     deck = write_deck(work, decks / "front.sp", "front", header, netlist, {"v_col": float(np.real(level[0]))})
     simulate(work, deck)
 
-    deck = write_deck(work, decks / "output.sp", "output", header, netlist, loads=top_loads(TOP_LOADS["output"]))
+    deck = write_deck(work, decks / "output.sp", "output", header, netlist)
     simulate(work, deck)
 
     # fit and compile

@@ -1,9 +1,6 @@
 onevane idle operating point from a settled transient
 .include $ROOT/circuit/onevane.sp
-
-* supplies
-vsup vcc 0 {vdd}
-vdig vdd_dig 0 {vdd_dig}
+.include $ROOT/bench/supply.sp
 
 * 100 ohm differential source and load
 vsp sp 0 dc 0
@@ -29,10 +26,15 @@ set wr_vecnames
 option noinit
 
 tran 1n 200n
+
+* power at the pads, bond wires included
+let vcc_pad = v(vcc_pad)
 let icc = -i(vsup)
+let vdig_pad = v(vdig_pad)
 let idig = -i(vdig)
-let vdig = v(vdd_dig)
-wrdata supply.txt vcc icc vdig idig
+wrdata supply.txt vcc_pad icc vdig_pad idig
+
+* every npn13G2, one vector for each set of devices on the same nodes
 let vce_steer_sum_p_i_p = v(xdut.sum_p) - v(xdut.i_p)
 let vce_steer_sum_p_i_n = v(xdut.sum_p) - v(xdut.i_n)
 let vce_steer_sum_p_q_p = v(xdut.sum_p) - v(xdut.q_p)
@@ -45,10 +47,10 @@ let vce_steer_vcc_i_p = v(vcc) - v(xdut.i_p)
 let vce_steer_vcc_i_n = v(vcc) - v(xdut.i_n)
 let vce_steer_vcc_q_p = v(vcc) - v(xdut.q_p)
 let vce_steer_vcc_q_n = v(vcc) - v(xdut.q_n)
-let vce_input_ip = v(xdut.i_p) - v(xdut.xgm.e_p)
-let vce_input_qp = v(xdut.qa_p) - v(xdut.xgm.e_p)
-let vce_input_in = v(xdut.i_n) - v(xdut.xgm.e_n)
-let vce_input_qn = v(xdut.qa_n) - v(xdut.xgm.e_n)
+let vce_input_ip = v(xdut.gm_i_p) - v(xdut.xgm.e_p)
+let vce_input_qp = v(xdut.gm_q_p) - v(xdut.xgm.e_p)
+let vce_input_in = v(xdut.gm_i_n) - v(xdut.xgm.e_n)
+let vce_input_qn = v(xdut.gm_q_n) - v(xdut.xgm.e_n)
 let vce_input_tail1 = v(xdut.xgm.tail) - v(xdut.xgm.t1)
 let vce_input_tail2 = v(xdut.xgm.tail) - v(xdut.xgm.t2)
 let vce_input_tail3 = v(xdut.xgm.tail) - v(xdut.xgm.t3)
@@ -66,12 +68,15 @@ let vce_output_tail8 = v(xdut.xout.tail) - v(xdut.xout.t8)
 let vce_bias_core_unit = v(xdut.xbias.base)
 let vce_bias_core_ratio = v(xdut.xbias.xcore.drop) - v(xdut.xbias.ptat_top)
 let vce_bias_copy = v(xdut.xbias.drop) - v(xdut.xbias.copy)
+let vce_bias_follower = v(vcc) - v(xdut.xbias.ref_in)
 let vce_bias_cascode = v(xdut.xbias.top) - v(xdut.xbias.xtail.mid)
 let vce_bias_replica = v(xdut.xbias.xtail.mid) - v(xdut.xbias.xtail.emit)
 let vce_bias_helper = v(xdut.xbias.xtail.drop) - v(xdut.vb_tail)
-wrdata vce.txt vce_bias_core_unit vce_bias_core_ratio vce_bias_copy vce_bias_cascode vce_bias_replica vce_bias_helper vce_steer_sum_p_i_p vce_steer_sum_p_i_n vce_steer_sum_p_q_p vce_steer_sum_p_q_n vce_steer_sum_n_i_p vce_steer_sum_n_i_n vce_steer_sum_n_q_p vce_steer_sum_n_q_n vce_steer_vcc_i_p vce_steer_vcc_i_n vce_steer_vcc_q_p vce_steer_vcc_q_n vce_input_ip vce_input_qp vce_input_in vce_input_qn vce_input_tail1 vce_input_tail2 vce_input_tail3 vce_input_tail4 vce_output_p vce_output_n vce_output_tail1 vce_output_tail2 vce_output_tail3 vce_output_tail4 vce_output_tail5 vce_output_tail6 vce_output_tail7 vce_output_tail8
-let vbc_input_p = v(xdut.xgm.b_p) - v(xdut.i_p)
-let vbc_input_n = v(xdut.xgm.b_n) - v(xdut.i_n)
+wrdata vce.txt vce_bias_core_unit vce_bias_core_ratio vce_bias_copy vce_bias_follower vce_bias_cascode vce_bias_replica vce_bias_helper vce_steer_sum_p_i_p vce_steer_sum_p_i_n vce_steer_sum_p_q_p vce_steer_sum_p_q_n vce_steer_sum_n_i_p vce_steer_sum_n_i_n vce_steer_sum_n_q_p vce_steer_sum_n_q_n vce_steer_vcc_i_p vce_steer_vcc_i_n vce_steer_vcc_q_p vce_steer_vcc_q_n vce_input_ip vce_input_qp vce_input_in vce_input_qn vce_input_tail1 vce_input_tail2 vce_input_tail3 vce_input_tail4 vce_output_p vce_output_n vce_output_tail1 vce_output_tail2 vce_output_tail3 vce_output_tail4 vce_output_tail5 vce_output_tail6 vce_output_tail7 vce_output_tail8
+
+* input pair base-collector and the rails
+let vbc_input_p = v(xdut.xgm.b_p) - v(xdut.gm_i_p)
+let vbc_input_n = v(xdut.xgm.b_n) - v(xdut.gm_i_n)
 let vb_on = v(xdut.vb_on)
 let vb_off = v(xdut.vb_off)
 wrdata rails.txt vcc vb_on vb_off vbc_input_p vbc_input_n

@@ -1,19 +1,16 @@
-onevane two-port stability of the 16 states, 1 to 200 ghz
+onevane mixed-mode stability of the 16 states, 1 to 200 ghz
 .include $ROOT/circuit/onevane.sp
+.include $ROOT/bench/supply.sp
 
-* supplies
-vsup vcc 0 {vdd}
-vdig vdd_dig 0 {vdd_dig}
-
-* 100 ohm differential ports, driven one at a time
-vsp sp 0 dc 0 ac 0.5
-vsn sn 0 dc 0 ac 0.5 180
-rsp sp in_p 50
-rsn sn in_n 50
-vlp lp 0 dc 0 ac 0
-vln ln 0 dc 0 ac 0 180
-rlp out_p lp 50
-rln out_n ln 50
+* four single-ended 50 ohm ports, driven one at a time
+vport1 drive1 0 dc 0 ac 0
+vport2 drive2 0 dc 0 ac 0
+vport3 drive3 0 dc 0 ac 0
+vport4 drive4 0 dc 0 ac 0
+rport1 drive1 in_p 50
+rport2 drive2 in_n 50
+rport3 drive3 out_p 50
+rport4 drive4 out_n 50
 
 xdut in_p in_n out_p out_n vcc vdd_dig 0
 + ctl_i0 ctl_i1 ctl_i2 ctl_i3 ctl_i4 ctl_i5 ctl_i6 ctl_i7 ctl_i8
@@ -29,6 +26,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option noinit
+save in_p in_n out_p out_n
 
 * control words of states 0 to 15, bit 3(n-1) straight, +1 crossed, +2 dump
 compose word_i values 73 73 265 289 292 290 274 146 146 146 274 290 292 289 265 73
@@ -76,27 +74,51 @@ while k < 16
   let bit = level * (floor(wq / 256) - 2 * floor(wq / 512))
   alter vcq8 dc = $&bit
 
-  alter vsp acmag = 0.5
-  alter vsn acmag = 0.5
-  alter vlp acmag = 0
-  alter vln acmag = 0
+  * column j of s from port j driven by 1 v through its 50 ohm, s = 2v less 1 on the driven port
+  alter vport1 acmag = 1
   ac dec 20 1e9 200e9
-  let s11 = 2 * (v(in_p) - v(in_n)) - 1
-  let s21 = 2 * (v(out_p) - v(out_n))
-  wrdata fwd_{$&k}.txt s11 s21
+  let s11 = 2 * v(in_p) - 1
+  let s21 = 2 * v(in_n)
+  let s31 = 2 * v(out_p)
+  let s41 = 2 * v(out_n)
+  wrdata port1_{$&k}.txt s11 s21 s31 s41
   destroy
   setplot const
+  alter vport1 acmag = 0
 
-  alter vsp acmag = 0
-  alter vsn acmag = 0
-  alter vlp acmag = 0.5
-  alter vln acmag = 0.5
+  alter vport2 acmag = 1
   ac dec 20 1e9 200e9
-  let s12 = 2 * (v(in_p) - v(in_n))
-  let s22 = 2 * (v(out_p) - v(out_n)) - 1
-  wrdata rev_{$&k}.txt s12 s22
+  let s12 = 2 * v(in_p)
+  let s22 = 2 * v(in_n) - 1
+  let s32 = 2 * v(out_p)
+  let s42 = 2 * v(out_n)
+  wrdata port2_{$&k}.txt s12 s22 s32 s42
   destroy
   setplot const
+  alter vport2 acmag = 0
+
+  alter vport3 acmag = 1
+  ac dec 20 1e9 200e9
+  let s13 = 2 * v(in_p)
+  let s23 = 2 * v(in_n)
+  let s33 = 2 * v(out_p) - 1
+  let s43 = 2 * v(out_n)
+  wrdata port3_{$&k}.txt s13 s23 s33 s43
+  destroy
+  setplot const
+  alter vport3 acmag = 0
+
+  alter vport4 acmag = 1
+  ac dec 20 1e9 200e9
+  let s14 = 2 * v(in_p)
+  let s24 = 2 * v(in_n)
+  let s34 = 2 * v(out_p)
+  let s44 = 2 * v(out_n) - 1
+  wrdata port4_{$&k}.txt s14 s24 s34 s44
+  destroy
+  setplot const
+  alter vport4 acmag = 0
+
   let k = k + 1
 end
 .endc

@@ -1,9 +1,7 @@
 onevane s-parameters of the 16 states, 57 to 64 ghz
 .include $ROOT/circuit/onevane.sp
 
-* supplies
-vsup vcc 0 {vdd}
-vdig vdd_dig 0 {vdd_dig}
+.include $ROOT/bench/supply.sp
 
 * 100 ohm differential source and load
 vsp sp 0 dc 0 ac 0.5

@@ -1,107 +1,53 @@
 Onevane bias loop gains
+.include $ROOT/bench/supply.sp
 .param vac=0 iac=0
-vcc vcc 0 {vdd}
 
-* the kit's self-heating model lost the operating point of these loads at ss mos, bcs hbt
+* the channel's blocks as the load of the opened loops: the input pair on vb_in, the
+* output stage and the base drivers on vb_on, the drivers and the array's dummies on
+* vb_off. the 18 drivers switch the array's bases in state 0, and every state puts 6 of
+* them on vb_on and 12 on vb_off, so one state stands for all.
+xgm in_p in_n i_p i_n qa_p qa_n vcc 0 in vb_tail input_gm
+xqw qa_p qa_n q_p q_n 0 quarter_wave
+xout sum_p sum_n out_p out_n vcc 0 on vb_tail output_stage
+xdi0 ctl_i0 bi0 on off vcc vdd_dig 0 base_driver
+xdi1 ctl_i1 bi1 on off vcc vdd_dig 0 base_driver
+xdi2 ctl_i2 bi2 on off vcc vdd_dig 0 base_driver
+xdi3 ctl_i3 bi3 on off vcc vdd_dig 0 base_driver
+xdi4 ctl_i4 bi4 on off vcc vdd_dig 0 base_driver
+xdi5 ctl_i5 bi5 on off vcc vdd_dig 0 base_driver
+xdi6 ctl_i6 bi6 on off vcc vdd_dig 0 base_driver
+xdi7 ctl_i7 bi7 on off vcc vdd_dig 0 base_driver
+xdi8 ctl_i8 bi8 on off vcc vdd_dig 0 base_driver
+xdq0 ctl_q0 bq0 on off vcc vdd_dig 0 base_driver
+xdq1 ctl_q1 bq1 on off vcc vdd_dig 0 base_driver
+xdq2 ctl_q2 bq2 on off vcc vdd_dig 0 base_driver
+xdq3 ctl_q3 bq3 on off vcc vdd_dig 0 base_driver
+xdq4 ctl_q4 bq4 on off vcc vdd_dig 0 base_driver
+xdq5 ctl_q5 bq5 on off vcc vdd_dig 0 base_driver
+xdq6 ctl_q6 bq6 on off vcc vdd_dig 0 base_driver
+xdq7 ctl_q7 bq7 on off vcc vdd_dig 0 base_driver
+xdq8 ctl_q8 bq8 on off vcc vdd_dig 0 base_driver
+rsp in_p 0 50
+rsn in_n 0 50
+rlp out_p 0 50
+rln out_n 0 50
+.param word_i=73 word_q=292
+.include $ROOT/bench/controls.sp
+
+* on-chip supply decoupling of the channel, 24 pf
+xdec1 vcc 0 cap_cmim w=64u l=64u
+xdec2 vcc 0 cap_cmim w=64u l=64u
+xdec3 vcc 0 cap_cmim w=64u l=64u
+xdec4 vcc 0 cap_cmim w=64u l=64u
+
+* 80 tail units on the opened helper loop, as many as the input and output tails hold,
+* collectors near the pair emitters
+* the kit's self-heating model lost the operating point of these units at ss mos, bcs hbt
 * and -20 c, so each takes selft=0 with dtemp set to its own dissipation times rth at 27 c
 .subckt tail_unit c b gnd
 xq c b e gnd npn13G2 Nx=1 selft=0 dtemp=1.1
 xr e gnd gnd rppd w=2u l=2.82u
 .ends tail_unit
-
-* on vga devices, on the opened vb_on loop
-xvip vcc on i_p 0 npn13G2 Nx=4 selft=0 dtemp=3.1
-xvin vcc on i_n 0 npn13G2 Nx=4 selft=0 dtemp=3.1
-xvqp vcc on q_p 0 npn13G2 Nx=4 selft=0 dtemp=3.1
-xvqn vcc on q_n 0 npn13G2 Nx=4 selft=0 dtemp=3.1
-xip1 i_p vb_tail 0 tail_unit
-xip2 i_p vb_tail 0 tail_unit
-xip3 i_p vb_tail 0 tail_unit
-xin1 i_n vb_tail 0 tail_unit
-xin2 i_n vb_tail 0 tail_unit
-xin3 i_n vb_tail 0 tail_unit
-xqp1 q_p vb_tail 0 tail_unit
-xqp2 q_p vb_tail 0 tail_unit
-xqp3 q_p vb_tail 0 tail_unit
-xqn1 q_n vb_tail 0 tail_unit
-xqn2 q_n vb_tail 0 tail_unit
-xqn3 q_n vb_tail 0 tail_unit
-
-* output pair on the opened vb_on loop
-rbop on outbp 1.1k
-rbon on outbn 1.1k
-xop vcc outbp outep 0 npn13G2 Nx=6 selft=0 dtemp=16
-xon vcc outbn outen 0 npn13G2 Nx=6 selft=0 dtemp=16
-xope1 outep vb_tail 0 tail_unit
-xope2 outep vb_tail 0 tail_unit
-xope3 outep vb_tail 0 tail_unit
-xope4 outep vb_tail 0 tail_unit
-xope5 outep vb_tail 0 tail_unit
-xope6 outep vb_tail 0 tail_unit
-xope7 outep vb_tail 0 tail_unit
-xope8 outep vb_tail 0 tail_unit
-xope9 outep vb_tail 0 tail_unit
-xope10 outep vb_tail 0 tail_unit
-xope11 outep vb_tail 0 tail_unit
-xope12 outep vb_tail 0 tail_unit
-xope13 outep vb_tail 0 tail_unit
-xope14 outep vb_tail 0 tail_unit
-xope15 outep vb_tail 0 tail_unit
-xope16 outep vb_tail 0 tail_unit
-xope17 outep vb_tail 0 tail_unit
-xope18 outep vb_tail 0 tail_unit
-xope19 outep vb_tail 0 tail_unit
-xope20 outep vb_tail 0 tail_unit
-xope21 outep vb_tail 0 tail_unit
-xope22 outep vb_tail 0 tail_unit
-xope23 outep vb_tail 0 tail_unit
-xope24 outep vb_tail 0 tail_unit
-xone1 outen vb_tail 0 tail_unit
-xone2 outen vb_tail 0 tail_unit
-xone3 outen vb_tail 0 tail_unit
-xone4 outen vb_tail 0 tail_unit
-xone5 outen vb_tail 0 tail_unit
-xone6 outen vb_tail 0 tail_unit
-xone7 outen vb_tail 0 tail_unit
-xone8 outen vb_tail 0 tail_unit
-xone9 outen vb_tail 0 tail_unit
-xone10 outen vb_tail 0 tail_unit
-xone11 outen vb_tail 0 tail_unit
-xone12 outen vb_tail 0 tail_unit
-xone13 outen vb_tail 0 tail_unit
-xone14 outen vb_tail 0 tail_unit
-xone15 outen vb_tail 0 tail_unit
-xone16 outen vb_tail 0 tail_unit
-xone17 outen vb_tail 0 tail_unit
-xone18 outen vb_tail 0 tail_unit
-xone19 outen vb_tail 0 tail_unit
-xone20 outen vb_tail 0 tail_unit
-xone21 outen vb_tail 0 tail_unit
-xone22 outen vb_tail 0 tail_unit
-xone23 outen vb_tail 0 tail_unit
-xone24 outen vb_tail 0 tail_unit
-
-* input pair on the opened vb_in loop
-rbasep in basep 2k
-rbasen in basen 2k
-xpip vcc basep common 0 npn13G2 Nx=1 selft=0 dtemp=6.2
-xpqp vcc basep common 0 npn13G2 Nx=1 selft=0 dtemp=6.2
-xpin vcc basen common 0 npn13G2 Nx=1 selft=0 dtemp=6.2
-xpqn vcc basen common 0 npn13G2 Nx=1 selft=0 dtemp=6.2
-xpair1 common vb_tail 0 tail_unit
-xpair2 common vb_tail 0 tail_unit
-xpair3 common vb_tail 0 tail_unit
-xpair4 common vb_tail 0 tail_unit
-xpair5 common vb_tail 0 tail_unit
-xpair6 common vb_tail 0 tail_unit
-xpair7 common vb_tail 0 tail_unit
-xpair8 common vb_tail 0 tail_unit
-xpair9 common vb_tail 0 tail_unit
-xpair10 common vb_tail 0 tail_unit
-xpair11 common vb_tail 0 tail_unit
-xpair12 common vb_tail 0 tail_unit
-
-* 60 tail units on the opened helper loop, collectors near the pair emitters
 vtailc tailc 0 dc 0.5
 xtu1 tailc tail 0 tail_unit
 xtu2 tailc tail 0 tail_unit
@@ -163,17 +109,34 @@ xtu57 tailc tail 0 tail_unit
 xtu58 tailc tail 0 tail_unit
 xtu59 tailc tail 0 tail_unit
 xtu60 tailc tail 0 tail_unit
+xtu61 tailc tail 0 tail_unit
+xtu62 tailc tail 0 tail_unit
+xtu63 tailc tail 0 tail_unit
+xtu64 tailc tail 0 tail_unit
+xtu65 tailc tail 0 tail_unit
+xtu66 tailc tail 0 tail_unit
+xtu67 tailc tail 0 tail_unit
+xtu68 tailc tail 0 tail_unit
+xtu69 tailc tail 0 tail_unit
+xtu70 tailc tail 0 tail_unit
+xtu71 tailc tail 0 tail_unit
+xtu72 tailc tail 0 tail_unit
+xtu73 tailc tail 0 tail_unit
+xtu74 tailc tail 0 tail_unit
+xtu75 tailc tail 0 tail_unit
+xtu76 tailc tail 0 tail_unit
+xtu77 tailc tail 0 tail_unit
+xtu78 tailc tail 0 tail_unit
+xtu79 tailc tail 0 tail_unit
+xtu80 tailc tail 0 tail_unit
 
-* off vga devices on the opened vb_off loop
-xfip vcc off i_p 0 npn13G2 Nx=8 selft=0 $ carries no current
-xfin vcc off i_n 0 npn13G2 Nx=8 selft=0 $ carries no current
-xfqp vcc off q_p 0 npn13G2 Nx=8 selft=0 $ carries no current
-xfqn vcc off q_n 0 npn13G2 Nx=8 selft=0 $ carries no current
+* The array, the block and its opened loops come last. ngspice gives a selft=0 npn13G2 the
+* temperature rise of the self-heating one that it evaluated just before, and it evaluates
+* the last instance first.
+xarray i_p i_n q_p q_n sum_p sum_n vcc 0 on off
++ bi0 bi1 bi2 bi3 bi4 bi5 bi6 bi7 bi8 bq0 bq1 bq2 bq3 bq4 bq5 bq6 bq7 bq8 vga_array
 
-* The block and its opened loops come last. ngspice gives a selft=0 npn13G2 the temperature
-* rise of the self-heating one that it evaluated just before, and it evaluates the last instance first.
-
-* whole block at its working point, which biases the opened loops and the loads
+* whole block at its working point, which biases the opened loops and the channel's tails
 xbias vcc 0 vb_tail vb_in vb_on vb_off bias
 epgate pgate 0 xbias.pgate 0 1
 enbias nbias 0 xbias.nbias 0 1
@@ -204,7 +167,7 @@ vgatesd gatesd 0 dc 1.5
 
 * start every loop near its working point
 .nodeset v(xbias.pgate)={vdd-1.0} v(xbias.base)=0.72 v(diodecore)={vdd-1.0} v(basecore)=0.72
-.nodeset v(on)={vdd-0.3} v(off)={vdd-0.65} v(in)={vdd-1.15} v(tail)=0.92 v(toptail)=1.7
+.nodeset v(on)={vdd-0.26} v(off)={vdd-0.61} v(in)={vdd-1.05} v(tail)=0.92 v(toptail)=1.7
 .options method=gear reltol=1e-4
 
 .control

@@ -24,5 +24,5 @@ xmp_bon base gate_on vb_on vcc sg13_hv_pmos w=24u l=0.4u ng=4 as=6.36p ad=4.56p 
 xmp_boff base gate_off vb_off vcc sg13_hv_pmos w=40u l=0.4u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u $ 410 ohm at ss, -20 c, wider for its 0.35 v less gate drive
 
 * rf ground
-xc_base base gnd cap_cmim w=20u l=20u $ 0.6 pf, 4 ohm at 60 ghz
+xc_base base gnd gnd cap_rfcmim w=20u l=20u $ 0.6 pf, 4 ohm at 60 ghz, bottom plate on gnd to keep its substrate path off the base
 .ends base_driver

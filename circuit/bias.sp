@@ -55,9 +55,9 @@ xcore vcc gnd pgate pgate base ptat_top ptat_core
 
 * ptat copy into the rail string
 xqcopy drop base copy gnd npn13G2 Nx=8 selft=0 dtemp=0.06 $ copy of xq2 at nearly the same vce
-xrdrop ref_off drop gnd rppd w=1u l=141u $ 0.77 v more keeps xqcopy under 1.5 v vce at 2.625 v and -20 c
+xrdrop ref_off drop gnd rppd w=1u l=148u $ 0.8 v more keeps xqcopy under 1.45 v vce at 2.625 v and -20 c
 xrcopy copy gnd gnd rppd w=1u l=10u $ same as xr1
-xron vcc ref_on gnd rppd w=1u l=55u $ 0.3 v drop at 27 c
+xron vcc ref_on gnd rppd w=1u l=48u $ 0.26 v drop at 27 c (0.22 to 0.32 v over temperature), low enough for 0.35 v across the input tail at 2.375 v
 xroff ref_on ref_off gnd rppd w=1u l=64u $ 0.35 v below vb_on
 xcon vcc ref_on cap_cmim w=26u l=26u $ 1 pf, filters the string noise
 xcoff vcc ref_off cap_cmim w=26u l=26u $ same as xcon

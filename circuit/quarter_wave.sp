@@ -6,12 +6,12 @@
 .subckt quarter_wave a_p a_n b_p b_n gnd
 
 * positive side, 64 ff and 95 ph (38 ohm)
-xc_ap a_p gnd cap_cmim w=6.5u l=6.5u
-xl_p a_p b_p gnd inductor l=95p cpar=4f
-xc_bp b_p gnd cap_cmim w=6.5u l=6.5u
+xc_ap a_p gnd cap_cmim w=6.3u l=6.3u
+xl_p a_p b_p gnd inductor outer=60u width=8u spacing=2u turns=1
+xc_bp b_p gnd cap_cmim w=6.3u l=6.3u
 
 * negative side
-xc_an a_n gnd cap_cmim w=6.5u l=6.5u
-xl_n a_n b_n gnd inductor l=95p cpar=4f
-xc_bn b_n gnd cap_cmim w=6.5u l=6.5u
+xc_an a_n gnd cap_cmim w=6.3u l=6.3u
+xl_n a_n b_n gnd inductor outer=60u width=8u spacing=2u turns=1
+xc_bn b_n gnd cap_cmim w=6.3u l=6.3u
 .ends quarter_wave

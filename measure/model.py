@@ -23,6 +23,8 @@ CELL_START = (6e-3, 0.5e-12)
 PI_START = (70e-15, 10e-6, 100e-12, 2.0, 50e-15)
 SUM_START = (4e-3, 60e-15, 110e-12, 0.3)
 OUTPUT_START = (4e-3, 20e-15, 290e-12, 13.0)
+SERIES_START = (1.0, 10e-12)
+LAG_START = (1e-12, 1e-12)
 PI_PULL = 0.003
 TONES = 15
 TONE_WINDOW = 150e-12
@@ -39,6 +41,23 @@ def laplace(frequency):
 def tank(values, s):
     conductance, capacitance, inductance, resistance = values
     return conductance + s * capacitance + 1 / (resistance + s * inductance)
+
+
+def behind(series, admittance, s):
+    """Admittance seen through a series branch r + s l."""
+    resistance, inductance = series
+    return 1 / (resistance + s * inductance + 1 / admittance)
+
+
+def lag(values, s):
+    gain, tau, second = values
+    return gain / (1 + s * tau + (s * second) ** 2)
+
+
+def sum_node(values, s):
+    """The array's g + s c, and the load's tank behind its series feed."""
+    conductance, capacitance = values[:2]
+    return conductance + s * capacitance + behind(values[6:], tank(values[2:6], s), s)
 
 
 def _check(name, values):
@@ -82,6 +101,52 @@ def fit_tank(frequency, admittance, start):
     admittance = _check("tank fit", admittance)
     s = laplace(frequency)
     return tuple(float(value) for value in _fit(lambda x: _relative(tank(np.exp(x), s), admittance), start, "tank fit"))
+
+
+def fit_tank_behind(frequency, admittance, start):
+    """g, c, l, r of a tank and r, l of the series branch in front of it."""
+    admittance = _check("tank fit", admittance)
+    s = laplace(frequency)
+    start = tuple(start) + SERIES_START
+    values = _fit(lambda x: _relative(behind(np.exp(x[4:]), tank(np.exp(x[:4]), s), s), admittance), start, "tank fit")
+    return tuple(float(value) for value in values)
+
+
+def fit_parallel_behind(frequency, admittance):
+    """g, c of a shunt and r, l of the series branch in front of it."""
+    admittance = _check("input fit", admittance)
+    s = laplace(frequency)
+    start = fit_parallel(frequency, admittance) + SERIES_START
+    if not start[0] > 0 or not start[1] > 0:
+        raise MeasureError("input fit: the shunt is not a positive g and c")
+    values = _fit(lambda x: _relative(behind(np.exp(x[2:]), np.exp(x[0]) + s * np.exp(x[1]), s), admittance), start,
+                  "input fit")
+    return tuple(float(value) for value in values)
+
+
+def fit_sum(frequency, array, load, start):
+    """The sum node: the array's g and c, then the load's tank and series feed, polished on the total."""
+    array = _check("sum fit", array)
+    load = _check("sum fit", load)
+    s = laplace(frequency)
+    conductance, capacitance = fit_parallel(frequency, array)
+    if not capacitance > 0:
+        raise MeasureError("sum fit: the array's capacitance is not positive")
+    # the array's own conductance is small against the node's, and the fit needs a positive start
+    start = (max(conductance, 0.01 * start[0]), capacitance) + fit_tank_behind(frequency, load, start)
+    values = _fit(lambda x: _relative(sum_node(np.exp(x), s), array + load), start, "sum fit")
+    return tuple(float(value) for value in values)
+
+
+def fit_lag(frequency, transfer):
+    """g, tau and t of g / (1 + s tau + (s t)^2), in relative error."""
+    transfer = _check("lag fit", transfer)
+    gain, _ = fit_pole(frequency, transfer)
+    if not gain > 0:
+        raise MeasureError(f"lag fit: the gain is {gain:.3g}, not positive")
+    s = laplace(frequency)
+    values = _fit(lambda x: _relative(lag(np.exp(x), s), transfer), (gain,) + LAG_START, "lag fit")
+    return tuple(float(value) for value in values)
 
 
 def path_transfers(s, emitter, cell, pi, collector):
@@ -135,7 +200,7 @@ def _band(directory, name, vectors, frequency):
 
 def _drive(directory, path, state, frequency):
     """Node voltage and array sink current of one path's drive in one state."""
-    vector = "vi" if path == "i" else "vqa"
+    vector = "v" + path
     data = _band(directory, f"drive_{path}_{state}.txt", (vector, "isum"), frequency)
     return data[vector], data["isum"]
 
@@ -178,7 +243,8 @@ def blocks(directory):
         "h_q": transfer["q"],
         "dumped_i": transfer["i_dumped"],
         "dumped_q": transfer["q_dumped"],
-        "sum": np.mean(array_sum, axis=0) + output["isum"] / output["vs"],
+        "sum_array": np.mean(array_sum, axis=0),
+        "sum_load": output["isum"] / output["vs"],
         "output": output_admittance,
         "stage": -output["vo"] / output["vs"] * (output_admittance + LOAD),
         "pair_tones": tone_gains(directory, "front_tone", "vd", "ii"),
@@ -203,14 +269,14 @@ def parameters(directory):
     collector_g, collector_c = fit_parallel(frequency, data["collector"])
     collector = collector_g + s * collector_c
 
-    g_in, c_in = fit_parallel(frequency, data["input"])
-    g_m, tau_m = fit_pole(frequency, data["pair"])
+    g_in, c_in, r_is, l_is = fit_parallel_behind(frequency, data["input"])
+    g_m, tau_m, t_m = fit_lag(frequency, data["pair"])
     emitter, cell, pi = fit_paths(frequency, data["h_i"], data["h_q"], collector)
     f_i_re, f_i_im = residual_share(frequency, data["dumped_i"], data["h_i"])
     f_q_re, f_q_im = residual_share(frequency, data["dumped_q"], data["h_q"])
-    g_s, c_s, l_s, r_s = fit_tank(frequency, data["sum"], SUM_START)
-    g_out, c_out, l_out, r_out = fit_tank(frequency, data["output"], OUTPUT_START)
-    g_o, tau_o = fit_pole(frequency, data["stage"])
+    g_sa, c_sa, g_s, c_s, l_s, r_s, r_ss, l_ss = fit_sum(frequency, data["sum_array"], data["sum_load"], SUM_START)
+    g_out, c_out, l_out, r_out, r_os, l_os = fit_tank_behind(frequency, data["output"], OUTPUT_START)
+    g_o, tau_o, t_o = fit_lag(frequency, data["stage"])
 
     # compression laws; the stage's current is its voltage gain times its output and load
     index = int(np.argmin(np.abs(frequency - CENTRE)))
@@ -220,16 +286,16 @@ def parameters(directory):
     p_out, i_omax = compression_law(amplitude, gain * abs(data["output"][index] + LOAD), data["side_current"])
 
     values = {
-        "g_in": g_in, "c_in": c_in,
-        "g_m": g_m, "tau_m": tau_m, "i_max": i_max, "p_in": p_in,
+        "g_in": g_in, "c_in": c_in, "r_is": r_is, "l_is": l_is,
+        "g_m": g_m, "tau_m": tau_m, "t_m": t_m, "i_max": i_max, "p_in": p_in,
         "g_e": emitter[0], "c_e": emitter[1], "l_e": emitter[2], "r_e": emitter[3],
         "g_c": cell[0], "tau_c": cell[1],
         "g_a": collector_g + pi[1], "c_a": collector_c + pi[0], "l_q": pi[2], "r_q": pi[3],
         "g_b": emitter[0] - collector_g, "c_b": emitter[1] - collector_c + pi[4],
         "f_i_re": f_i_re, "f_i_im": f_i_im, "f_q_re": f_q_re, "f_q_im": f_q_im, "f_0": CENTRE,
-        "g_s": g_s, "c_s": c_s, "l_s": l_s, "r_s": r_s,
-        "g_o": g_o, "tau_o": tau_o, "i_omax": i_omax, "p_out": p_out,
-        "g_out": g_out, "c_out": c_out, "l_out": l_out, "r_out": r_out,
+        "g_sa": g_sa, "c_sa": c_sa, "r_ss": r_ss, "l_ss": l_ss, "g_s": g_s, "c_s": c_s, "l_s": l_s, "r_s": r_s,
+        "g_o": g_o, "tau_o": tau_o, "t_o": t_o, "i_omax": i_omax, "p_out": p_out,
+        "g_out": g_out, "c_out": c_out, "l_out": l_out, "r_out": r_out, "r_os": r_os, "l_os": l_os,
     }
     negative = [name for name, value in values.items() if not name.startswith("f_") and not value > 0]
     if negative:

@@ -79,35 +79,46 @@ def sparam(directory, options):
     figures = {f"phase_rms_{target / 1e9:.0f}_deg": vectorsum.phase_rms(values) for target, values in s21.items()}
     figures["gain_rms_60_db"] = vectorsum.gain_rms(centre)
     figures["gain_avg_60_db"] = vectorsum.gain_average(centre)
+    figures["gain_avg_57_db"] = vectorsum.gain_average(s21[57e9])
+    figures["gain_avg_64_db"] = vectorsum.gain_average(s21[64e9])
     figures["iq_phase_60_deg"] = vectorsum.iq_phase(centre[0], centre[4])
     figures["iq_gain_60_db"] = vectorsum.iq_gain(centre[0], centre[4])
     return figures
 
 
-def state_networks(directory):
-    """Two-port networks of the 16 states from the forward and reverse runs."""
+def state_networks(directory, mode="differential"):
+    """Differential or common-mode two-ports of the 16 states, from the four single-ended runs of each."""
+    if mode not in stability.MODES:
+        raise MeasureError(f"mode '{mode}' is none of {', '.join(stability.MODES)}")
+    runs = [state_files(directory, f"port{port}") for port in range(1, 5)]
     networks = []
-    for forward_path, reverse_path in zip(state_files(directory, "fwd"), state_files(directory, "rev")):
-        forward = spicedata.read(forward_path, ("frequency", "s11", "s21"))
-        reverse = spicedata.read(reverse_path, ("frequency", "s12", "s22"))
-        frequency = forward["frequency"]
-        if len(frequency) != len(reverse["frequency"]) or not np.allclose(frequency, reverse["frequency"], rtol=1e-9, atol=0):
-            raise MeasureError(f"{forward_path.name} and {reverse_path.name} hold different frequencies")
+    for paths in zip(*runs):
+        frequency, s = None, None
+        for driven, path in enumerate(paths, start=1):
+            names = [f"s{port}{driven}" for port in range(1, 5)]
+            data = spicedata.read(path, ("frequency", *names))
+            if frequency is None:
+                frequency = data["frequency"]
+                s = np.empty((len(frequency), 4, 4), dtype=complex)
+            elif len(frequency) != len(data["frequency"]) or not np.allclose(frequency, data["frequency"], rtol=1e-9, atol=0):
+                raise MeasureError(f"{paths[0].name} and {path.name} hold different frequencies")
+            for port, name in enumerate(names):
+                s[:, port, driven - 1] = complex_vector(data, name, path)
 
-        s = np.empty((len(frequency), 2, 2), dtype=complex)
-        s[:, 0, 0] = complex_vector(forward, "s11", forward_path)
-        s[:, 1, 0] = complex_vector(forward, "s21", forward_path)
-        s[:, 0, 1] = complex_vector(reverse, "s12", reverse_path)
-        s[:, 1, 1] = complex_vector(reverse, "s22", reverse_path)
-        networks.append(skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"), s=s, z0=100))
+        two_port = dict(zip(stability.MODES, stability.mixed_mode(s)))[mode]
+        networks.append(skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"), s=two_port,
+                                     z0=stability.MODES[mode]))
     return networks
 
 
 def rf_stability(directory, options):
-    networks = state_networks(directory)
-    least, frequency = stability.least_mu(networks)
-    band, _ = stability.least_mu(networks, STABILITY_BAND)
-    return {"mu_min": least, "mu_min_freq_ghz": frequency / 1e9, "mu_min_band": band}
+    figures = {}
+    for mode, name in (("differential", "mu_min"), ("common", "mu_cm_min")):
+        networks = state_networks(directory, mode)
+        least, frequency = stability.least_mu(networks)
+        band, _ = stability.least_mu(networks, STABILITY_BAND)
+        figures.update({name: least, f"{name}_freq_ghz": frequency / 1e9, f"{name}_band": band})
+    return figures
 
 
 def compression_curve(directory, frequency, fit):
@@ -135,8 +146,8 @@ def compression(directory, options):
 
 
 def operating(directory, options):
-    supply = spicedata.read(directory / "supply.txt", ("time", "vcc", "icc", "vdig", "idig"))
-    power = waveform.supply_power_mw(supply["time"], supply["vcc"], supply["icc"], supply["vdig"], supply["idig"])
+    supply = spicedata.read(directory / "supply.txt", ("time", "vcc_pad", "icc", "vdig_pad", "idig"))
+    power = waveform.supply_power_mw(supply["time"], supply["vcc_pad"], supply["icc"], supply["vdig_pad"], supply["idig"])
 
     vce = spicedata.read(directory / "vce.txt", ("time",))
     devices = {name: values for name, values in vce.items() if name != "time"}
@@ -145,12 +156,15 @@ def operating(directory, options):
         raise MeasureError(f"{directory / 'vce.txt'}: every vector but time must be a vce_NAME (found {', '.join(vce)})")
     device, highest = waveform.vce_max(vce["time"], devices)
     note(f"highest Vce in {device}")
+    device, lowest = waveform.vce_min(vce["time"], devices)
+    note(f"lowest Vce in {device}")
 
     rails = spicedata.read(directory / "rails.txt", ("time", "vcc", "vb_on", "vb_off", "vbc_input_p", "vbc_input_n"))
     _, forward = waveform.vce_max(rails["time"], {side: rails[side] for side in ("vbc_input_p", "vbc_input_n")})
     return {
         "power_mw": power,
         "vce_max_v": highest,
+        "vce_min_v": lowest,
         "vb_on_drop_v": waveform.rail_drop(rails["vcc"], rails["vb_on"]),
         "vb_off_drop_v": waveform.rail_drop(rails["vcc"], rails["vb_off"]),
         "vbc_input_max_v": forward,
@@ -178,34 +192,62 @@ def function(directory, options):
         "phase_rms_function_deg": vectorsum.phase_rms(s21),
     }
 
-    if options.strobe is None:
-        note("base settling not measured, because no strobe time was given")
-    else:
-        path = directory / "settle.txt"
-        settle = spicedata.read(path, ("time", "base"))
-        try:
-            settling = waveform.settling_time(settle["time"], settle["base"], options.strobe, SETTLE_TOLERANCE)
-        except MeasureError as error:
-            raise MeasureError(f"{path}: {error}") from None
-        figures["base_settle_ns"] = settling * 1e9
+    # every base net after every strobe, against its value where the state's fit ends
+    # the strobe also kicks the bases that keep their level, through the shared rails
+    bases = [f"b{side}{cell}" for side in "iq" for cell in range(9)]
+    path = directory / "settle.txt"
+    settle = spicedata.read(path, ("time", *bases))
+    time = settle["time"]
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{path}: time does not rise")
+    slowest, where = 0.0, None
+    for state in range(options.states):
+        strobe = options.t0 + state * options.hold
+        end = strobe + options.hold - options.guard
+        if not (time[0] <= strobe and end <= time[-1]):
+            raise MeasureError(f"{path}: state {state} ({strobe:.4g} to {end:.4g} s) lies outside the record")
+        first = np.searchsorted(time, strobe, side="right") - 1
+        last = np.searchsorted(time, end, side="right")
+        inside = time[first:last]
+        for base in bases:
+            value = settle[base][first:last]
+            if np.all(np.abs(value[inside >= strobe] - value[-1]) <= SETTLE_TOLERANCE):
+                continue
+            settling = waveform.settling_time(inside, value, strobe, SETTLE_TOLERANCE)
+            # a base that is still moving when the tone starts makes the state's phase meaningless
+            if settling >= options.hold - options.tone:
+                raise MeasureError(f"{path}: {base} settles {settling * 1e9:.3g} ns after the strobe of state {state}, "
+                                   f"but the tone starts {(options.hold - options.tone) * 1e9:.3g} ns after it")
+            if settling > slowest:
+                slowest, where = settling, (base, state)
+    if where is None:
+        raise MeasureError(f"{path}: no base net moved by more than {SETTLE_TOLERANCE * 1e3:.3g} mV after any strobe")
+    note(f"slowest base settling: {where[0]} after the strobe of state {where[1]}")
+    figures["base_settle_ns"] = slowest * 1e9
     return figures
 
 
 def startup(directory, options):
+    # the PTAT core's output and the drop of each rail below vcc
+    quantities = ("vr", "drop_on", "drop_off", "drop_in")
     path = directory / "workpoint.txt"
-    workpoint = spicedata.read(path, ("vr",))["vr"]
-    if len(workpoint) != 1:
-        raise MeasureError(f"{path}: {len(workpoint)} rows where the working point is one")
+    workpoint = spicedata.read(path, quantities)
+    rows = len(workpoint["vr"])
+    if rows != 1:
+        raise MeasureError(f"{path}: {rows} rows where the working point is one")
 
     runs = named_files(directory, "startup")
     if not runs:
         raise MeasureError(f"{directory}: no startup_NAME.txt")
     ratios = {}
     for name, path in runs.items():
+        data = spicedata.read(path, ("time", *quantities))
         try:
-            ratios[name] = waveform.startup_ratio(spicedata.read(path, ("time", "vr"))["vr"], workpoint[0])
+            each = {quantity: waveform.startup_ratio(data[quantity], workpoint[quantity][0]) for quantity in quantities}
         except MeasureError as error:
             raise MeasureError(f"{path}: {error}") from None
+        ratios[name] = waveform.worst_ratio(list(each.values()))
+        note(f"start-up {name}: " + ", ".join(f"{quantity} {ratio:.4g}" for quantity, ratio in each.items()))
 
     figures = {"ref_ratio": waveform.worst_ratio(list(ratios.values()))}
     figures.update({f"ref_ratio_{name}": ratio for name, ratio in ratios.items()})
@@ -275,14 +317,13 @@ def parse(argv):
     parsers["compression"].add_argument("--fit", type=positive, required=True, help="seconds at the end of each tone file")
 
     function_parser = parsers["function"]
-    function_parser.add_argument("--t0", type=float, required=True, help="start of state 0 (s)")
-    function_parser.add_argument("--hold", type=positive, default=20e-9)
+    function_parser.add_argument("--t0", type=float, required=True, help="strobe of state 0 (s)")
+    function_parser.add_argument("--hold", type=positive, required=True, help="time from one strobe to the next (s)")
     function_parser.add_argument("--tone", type=positive, default=0.5e-9)
     function_parser.add_argument("--fit", type=positive, default=0.3e-9)
     function_parser.add_argument("--guard", type=float, default=0.0, help="end of the fit before the end of each state (s)")
     function_parser.add_argument("--states", type=int, default=STATES)
     function_parser.add_argument("--freq", type=positive, default=60e9)
-    function_parser.add_argument("--strobe", type=float, help="strobe time for the base settling (s)")
     return parser.parse_args(argv)
 
 

@@ -3,6 +3,22 @@ import numpy as np
 from measure.spicedata import MeasureError
 
 
+# reference impedance of each mode's two-port, from 50 ohm single-ended ports
+MODES = {"differential": 100.0, "common": 25.0}
+
+# single-ended ports in_p, in_n, out_p, out_n to differential in, out and common in, out
+MIXED = np.sqrt(0.5) * np.array([[1, -1, 0, 0], [0, 0, 1, -1], [1, 1, 0, 0], [0, 0, 1, 1]])
+
+
+def mixed_mode(s):
+    """Differential and common-mode two-ports of a single-ended four-port, in the order of MODES."""
+    s = np.asarray(s)
+    if s.ndim != 3 or s.shape[1:] != (4, 4):
+        raise MeasureError(f"a mixed-mode split needs a four-port at each frequency, not an array of shape {s.shape}")
+    mixed = MIXED @ s @ MIXED.T
+    return mixed[:, :2, :2], mixed[:, 2:, 2:]
+
+
 def mu(network):
     s11 = network.s[:, 0, 0]
     s12 = network.s[:, 0, 1]

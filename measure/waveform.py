@@ -35,13 +35,21 @@ def supply_power_mw(time, vcc, icc, vdig, idig):
     return float(average * 1e3)
 
 
-def vce_max(time, vce):
+def _extreme(time, vce, pick, side):
     if not vce:
         raise MeasureError("no collector-emitter voltages given")
     inside = _tail(time)
-    highest = {name: float(np.max(np.asarray(values)[inside])) for name, values in vce.items()}
-    name = max(highest, key=highest.get)
-    return name, highest[name]
+    values = {name: float(side(np.asarray(trace)[inside])) for name, trace in vce.items()}
+    name = pick(values, key=values.get)
+    return name, values[name]
+
+
+def vce_max(time, vce):
+    return _extreme(time, vce, max, np.max)
+
+
+def vce_min(time, vce):
+    return _extreme(time, vce, min, np.min)
 
 
 def rail_drop(vcc, rail):

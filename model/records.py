@@ -2,7 +2,8 @@
 
 Runs the model bench and the transistor compression bench through signoff, then the
 fitted model over 50 to 70 GHz and through an input power sweep of every state, and
-writes doc/records.rst. A step that fails is recorded with its message.
+writes doc/records.rst. The kick bench, the transistor channel's common-mode ring into a
+floating load, runs at the same corners. A step that fails is recorded with its message.
 """
 import argparse
 import csv
@@ -27,6 +28,8 @@ BAND = np.arange(50e9, 70.1e9, 2e9)
 LIMITS = {57e9: 14.0, 60e9: 11.25, 64e9: 14.0}
 FIGURES = ["phase_diff_max_deg", "model_phase_rms_60_deg", "channel_phase_rms_60_deg",
            "model_gain_avg_60_db", "channel_gain_avg_60_db"]
+KICK_STATES = (0, 8)
+KICK_TITLE = "Common-mode ring of a floating load"
 
 
 def run(command, log):
@@ -103,15 +106,95 @@ def table(header, rows):
     return lines + [rule, ""]
 
 
+def kick_figures(log):
+    """Ring ratio and frequency of each kicked state, from the post's log of one corner."""
+    names = [f"{figure}_{state}" for state in KICK_STATES for figure in ("ring_ratio", "ring_freq_ghz")]
+    if not log.is_file():
+        raise MeasureError(f"{log}: missing")
+    figures = {}
+    for line in log.read_text().splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals and name in names:
+            figures[name] = float(value)
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise MeasureError(f"{log}: no {', '.join(missing)}")
+    return figures
+
+
+def kick_records(corners, jobs, out):
+    """Section of the kick bench's ring ratios, and its failures."""
+    if (out / "kick").exists():
+        shutil.rmtree(out / "kick")
+    sim = ["signoff", "sim", "signoff/onevane.toml", "kick", "--corner", ",".join(corners),
+           "--samples", "0", "-j", str(jobs), "--out", str(out / "kick")]
+    status = run(sim, out / "kick.log")
+    failures = [] if status == 0 else [f"``{' '.join(sim)}`` exited with {status}; see its log"]
+
+    rows = []
+    for corner in corners:
+        try:
+            figures = kick_figures(out / "kick/spec/kick" / corner / "post.log")
+        except (MeasureError, OSError, ValueError) as error:
+            failures.append(f"{corner}: {error}")
+            continue
+        for state in KICK_STATES:
+            ratio = figures[f"ring_ratio_{state}"]
+            rows.append([corner, str(state), f"{figures[f'ring_freq_ghz_{state}']:.1f}", f"{ratio:.3g}",
+                         f"{100 * (ratio ** 0.1 - 1):+.2f}", "grows" if ratio >= 1 else "decays"])
+
+    lines = [KICK_TITLE, "-" * len(KICK_TITLE), "",
+             "The channel drives a floating 100 ohm load, one resistor between out_p and out_n with",
+             "20 fF from each side to ground, from the 100 ohm differential source and through the",
+             "supply network, and a 0.5 mA common-mode current pulse of 2 ps at 10 ps kicks both",
+             "outputs. The ratio is the amplitude of the common-mode ring from 1.06 to 1.16 ns over",
+             "its amplitude from 60 to 160 ps, at the ring's frequency in the first window, and the",
+             "growth is the ratio's tenth root less one. The ring must decay at every corner. It",
+             "starts near 1 mV, so a ratio under 1e-3 lies below ngspice's 1 uV absolute voltage",
+             "tolerance and says only that the ring has died out.",
+             "These figures are transistor-level, with the drawn steering array extracted and the",
+             f"other blocks from their schematics, from ``{' '.join(sim[:-2])} --out build/records/kick``",
+             "(bench/kick.sp), run by ``make records``.", ""]
+    lines += table(["corner", "state", "ring (GHz)", "ratio over 1 ns", "growth per 100 ps (%)", "ring"], rows)
+    if failures:
+        lines += ["Failures of this run:", ""] + [f"- {failure}" for failure in failures] + [""]
+    return lines, failures
+
+
+def splice(text, section):
+    """The records with their kick section replaced, or placed ahead of the failures."""
+    lines = text.splitlines()
+    try:
+        end = lines.index("Failures")
+    except ValueError:
+        raise MeasureError("the records hold no Failures section to place the kick section before") from None
+    start = lines.index(KICK_TITLE) if KICK_TITLE in lines[:end] else end
+    return "\n".join(lines[:start] + section + lines[end:]).rstrip() + "\n"
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("-j", "--jobs", type=int, default=4)
     parser.add_argument("--out", default="build/records")
     parser.add_argument("--doc", default="doc/records.rst")
+    parser.add_argument("--section", choices=["all", "kick"], default="all",
+                        help="kick reruns the kick bench alone and replaces its section in the records")
     options = parser.parse_args()
     corners = options.corners.split(",")
     out = ROOT / options.out
+    if options.section == "kick":
+        out.mkdir(parents=True, exist_ok=True)
+        section, failures = kick_records(corners, options.jobs, out)
+        try:
+            text = splice((ROOT / options.doc).read_text(), section)
+        except (MeasureError, OSError) as error:
+            print(f"records: {error}", file=sys.stderr)
+            return 1
+        (ROOT / options.doc).write_text(text)
+        print(f"wrote the kick section of {options.doc}, {len(failures)} failures")
+        return 1 if failures else 0
+
     if out.exists():
         shutil.rmtree(out)
     out.mkdir(parents=True)
@@ -189,11 +272,14 @@ def main():
                      if not isinstance(point, float)]
     lines += table(["corner", "model, state 2", "transistors, state 2", "model, lowest", "model, highest"], rows)
 
+    section, kick_failures = kick_records(corners, options.jobs, out)
+    lines += section
+
     lines += ["Failures", "--------", ""]
     lines += [f"- {failure}" for failure in failures] if failures else ["None in this run."]
     (ROOT / options.doc).write_text("\n".join(lines).rstrip() + "\n")
-    print(f"wrote {options.doc}, {len(failures)} failures")
-    return 1 if failures else 0
+    print(f"wrote {options.doc}, {len(failures) + len(kick_failures)} failures")
+    return 1 if failures or kick_failures else 0
 
 
 if __name__ == "__main__":

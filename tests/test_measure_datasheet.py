@@ -114,7 +114,7 @@ def test_compression_failures(tmp_path):
 
 
 def test_compression_options_follow_the_config(tmp_path):
-    assert datasheet.compression_options(CONFIG) == (60e9, 150e-12)
+    assert datasheet.compression_options(CONFIG) == (60e9, 250e-12)
 
     config = tmp_path / "nofit.toml"
     config.write_text('[[bench]]\nname = "compression"\npost = "python3 -m measure.post compression --freq 60e9"\n')

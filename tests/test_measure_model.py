@@ -38,7 +38,7 @@ def ideal_blocks(directory, gain=5e-3, q_turn=-1j):
     node = -0.5 * impedance
     write(directory / "front_in.txt", {"vd": 1.0, "iin": 0.01, "ii": 5e-3, "iq": 5e-3})
     write(directory / "front_out.txt", {"ii": 0.0})
-    for path, vector, turn in (("i", "vi", 1.0), ("q", "vqa", q_turn)):
+    for path, vector, turn in (("i", "vi", 1.0), ("q", "vq", q_turn)):
         straight, crossed = model.DRIVES[(path, "straight")], model.DRIVES[(path, "crossed")]
         write(directory / f"drive_{path}_{straight}.txt", {vector: node, "isum": -3 * gain * node * turn})
         write(directory / f"drive_{path}_{crossed}.txt", {vector: node, "isum": 3 * gain * node * turn})
@@ -61,7 +61,8 @@ def test_blocks_known_answer(tmp_path):
     assert np.allclose(data["dumped_i"], 0)
     assert np.allclose(data["pair"], 5e-3)
     assert np.allclose(data["input"], 0.01)
-    assert np.allclose(data["sum"], 4e-3 + S * 50e-15)
+    assert np.allclose(data["sum_array"], 2e-3 + S * 50e-15)
+    assert np.allclose(data["sum_load"], 2e-3)
     # inverting stage: -vo / vs * (y_out + load) = 2 * 0.015
     assert np.allclose(data["stage"], 0.03)
     assert np.allclose(data["pair_tones"][1], 5e-3, rtol=1e-3)
@@ -119,6 +120,59 @@ def test_fit_tank_rejects_nan():
     admittance[3] = np.nan
     with pytest.raises(MeasureError):
         model.fit_tank(FREQUENCY, admittance, model.SUM_START)
+
+
+def test_fit_tank_behind_recovers_values():
+    tank, series = (5.2e-3, 31e-15, 265e-12, 1.6), (18.0, 33e-12)
+    admittance = model.behind(series, model.tank(tank, S), S)
+    assert np.allclose(model.fit_tank_behind(FREQUENCY, admittance, model.OUTPUT_START), tank + series, rtol=1e-3)
+    plain = model.fit_tank(FREQUENCY, admittance, model.OUTPUT_START)
+    assert np.max(np.abs(model.tank(plain, S) / admittance - 1)) > 0.02
+
+
+def test_fit_parallel_behind_recovers_values():
+    shunt, series = (15e-3, 49e-15), (48.0, 12e-12)
+    admittance = model.behind(series, shunt[0] + S * shunt[1], S)
+    assert np.allclose(model.fit_parallel_behind(FREQUENCY, admittance), shunt + series, rtol=1e-3)
+
+
+def test_fit_parallel_behind_rejects_nan():
+    admittance = np.full(FREQUENCY.shape, np.nan, dtype=complex)
+    with pytest.raises(MeasureError):
+        model.fit_parallel_behind(FREQUENCY, admittance)
+
+
+def test_fit_sum_recovers_values():
+    values = (0.5e-3, 37e-15, 9e-3, 65e-15, 67e-12, 0.8, 1.3, 67e-12)
+    array = values[0] + S * values[1]
+    load = model.sum_node(values, S) - array
+    fitted = model.fit_sum(FREQUENCY, array, load, model.SUM_START)
+    assert np.allclose(model.sum_node(fitted, S), array + load, rtol=1e-4)
+    assert fitted[1] == pytest.approx(values[1], rel=1e-2)
+
+
+def test_fit_sum_rejects_inductive_array():
+    with pytest.raises(MeasureError):
+        model.fit_sum(FREQUENCY, 1e-3 - S * 37e-15, np.full(FREQUENCY.shape, 2e-3 + 0j), model.SUM_START)
+
+
+def test_fit_lag_recovers_values():
+    values = (5.4e-3, 1.1e-12, 1.25e-12)
+    assert np.allclose(model.fit_lag(FREQUENCY, model.lag(values, S)), values, rtol=1e-3)
+
+
+def test_fit_lag_rising_gain_needs_second_order():
+    # series inductance into a capacitive base makes the gain rise with frequency, which a
+    # one-pole lag cannot follow
+    transfer = model.lag((5.4e-3, 1.1e-12, 1.25e-12), S)
+    assert abs(transfer[-1]) > abs(transfer[0])
+    gain, tau = model.fit_pole(FREQUENCY, transfer)
+    assert np.max(np.abs(gain / (1 + S * tau) / transfer - 1)) > 0.03
+
+
+def test_fit_lag_negative_gain_fails():
+    with pytest.raises(MeasureError):
+        model.fit_lag(FREQUENCY, -model.lag((5.4e-3, 1.1e-12, 1.25e-12), S))
 
 
 def test_fit_paths_reproduces_transfers():

@@ -60,11 +60,14 @@ def sparam_files(directory, frequency=(56e9, 57e9, 60e9, 64e9, 65e9)):
     sign[4], sign[5] = -1.0, 1.0
     errors = {57e9: 5 * sign, 60e9: 3 * sign, 64e9: 0 * sign}
     gains = -1 + 0.5 * sign
+    # the band edges sit 1 dB lower and 2 dB higher than the centre
+    offsets = {57e9: -1.0, 64e9: 2.0}
     for state in STATE:
         response = []
         for point in frequency:
             phase = -30 - 22.5 * state + errors.get(point, np.zeros(16))[state]
-            response.append(10 ** (gains[state] / 20) * np.exp(1j * np.radians(phase)))
+            gain = gains[state] + offsets.get(point, 0.0)
+            response.append(10 ** (gain / 20) * np.exp(1j * np.radians(phase)))
         write(directory / f"s21_{state}.txt", [("frequency", np.array(frequency)), ("s21", np.array(response))])
 
 
@@ -75,6 +78,7 @@ def test_sparam(capsys, tmp_path):
     assert figures == pytest.approx({
         "phase_rms_57_deg": 5.0, "phase_rms_60_deg": 3.0, "phase_rms_64_deg": 0.0,
         "gain_rms_60_db": 0.5, "gain_avg_60_db": -1.0,
+        "gain_avg_57_db": -2.0, "gain_avg_64_db": 1.0,
         "iq_phase_60_deg": 96.0, "iq_gain_60_db": -1.0,
     }, abs=1e-4)
 
@@ -90,40 +94,6 @@ def test_sparam_needs_every_state_and_frequency(capsys, tmp_path):
     sparam_files(tmp_path)
     write(tmp_path / "s21_3.txt", [("frequency", np.array([57e9, 60e9, 64e9])), ("s21", np.ones(3))])
     fails(capsys, "sparam", tmp_path, "s21 is real")
-
-
-# rf_stability
-
-def rf_files(directory, reverse_frequency=None, frequency=(1e9, 60e9, 100e9, 200e9)):
-    # mu of 4 but 1.68078 in state 9 at 100 GHz and 2 in state 3 at 60 GHz
-    frequency = np.array(frequency)
-    points = len(frequency)
-    for state in STATE:
-        s11, s12, s21, s22 = np.zeros(points, complex), np.full(points, 0.5 + 0j), np.full(points, 0.5 + 0j), np.zeros(points, complex)
-        if state == 9:
-            s11[-2], s12[-2], s21[-2], s22[-2] = 0.5, 0.1, 2, 0.3j
-        if state == 3 and 60e9 in frequency:
-            s21[list(frequency).index(60e9)] = 1
-        write(directory / f"fwd_{state}.txt", [("frequency", frequency), ("s11", s11), ("s21", s21)])
-        write(directory / f"rev_{state}.txt", [("frequency", reverse_frequency if reverse_frequency is not None else frequency), ("s12", s12), ("s22", s22)])
-
-
-def test_rf_stability(capsys, tmp_path):
-    rf_files(tmp_path)
-    code, figures, _ = run(capsys, "rf_stability", tmp_path)
-    assert code == 0
-    assert figures == {"mu_min": pytest.approx(1.68078, abs=1e-5), "mu_min_freq_ghz": 100, "mu_min_band": pytest.approx(2.0)}
-
-
-def test_rf_stability_failures(capsys, tmp_path):
-    rf_files(tmp_path, reverse_frequency=np.array([1e9, 60e9, 101e9, 200e9]))
-    fails(capsys, "rf_stability", tmp_path, "different frequencies")
-
-    rf_files(tmp_path, frequency=(1e9, 100e9, 200e9))
-    fails(capsys, "rf_stability", tmp_path, "no frequency point from 50 to 70 GHz")
-
-    (tmp_path / "rev_12.txt").write_text((CASES / "wrdata_word.txt").read_text())
-    fails(capsys, "rf_stability", tmp_path, "rev_12.txt, line")
 
 
 # compression
@@ -160,12 +130,17 @@ def test_compression_failures(capsys, tmp_path):
 # operating
 
 def operating_files(directory, icc=12e-3):
+    # each device passes the others only before the last fifth of the run
     time = np.linspace(0, 2e-6, 201)
     ones = np.ones_like(time)
-    write(directory / "supply.txt", [("time", time), ("vcc", 2.5 * ones), ("icc", icc * ones), ("vdig", 1.2 * ones), ("idig", 0.1e-3 * ones)])
+    write(directory / "supply.txt", [("time", time), ("vcc_pad", 2.5 * ones), ("icc", icc * ones), ("vdig_pad", 1.2 * ones),
+                                     ("idig", 0.1e-3 * ones)])
     first = np.where(time < 1e-6, 1.9, 1.31)
     second = np.full_like(time, 1.36)
-    write(directory / "vce.txt", [("time", time), ("vce_xgm.q1", first), ("vce_xout.q2", second)])
+    tail = np.where(time < 1e-6, 0.1, 0.38)
+    follower = np.where(time < 1e-6, 1.5, 0.41)
+    write(directory / "vce.txt", [("time", time), ("vce_xgm.q1", first), ("vce_xout.q2", second), ("vce_xgm.tail", tail),
+                                  ("vce_xbias.follower", follower)])
     write(directory / "rails.txt", [("time", time), ("vcc", 2.5 * ones), ("vb_on", 2.03 * ones), ("vb_off", 1.68 * ones),
                                     ("vbc_input_p", 0.12 * ones), ("vbc_input_n", np.where(time < 1e-6, 0.4, -0.05))])
 
@@ -174,8 +149,16 @@ def test_operating(capsys, tmp_path):
     operating_files(tmp_path)
     code, figures, _ = run(capsys, "operating", tmp_path)
     assert code == 0
-    assert figures == pytest.approx({"power_mw": 30.12, "vce_max_v": 1.36, "vb_on_drop_v": 0.47, "vb_off_drop_v": 0.82,
-                                "vbc_input_max_v": 0.12})
+    assert figures == pytest.approx({"power_mw": 30.12, "vce_max_v": 1.36, "vce_min_v": 0.38, "vb_on_drop_v": 0.47,
+                                     "vb_off_drop_v": 0.82, "vbc_input_max_v": 0.12})
+
+
+def test_operating_names_the_extreme_devices(capsys, tmp_path):
+    operating_files(tmp_path)
+    post.main(["operating", "--dir", str(tmp_path)])
+    out = capsys.readouterr().out.splitlines()
+    assert "highest Vce in vce_xout.q2" in out
+    assert "lowest Vce in vce_xgm.tail" in out
 
 
 def test_operating_failures(capsys, tmp_path):
@@ -190,13 +173,25 @@ def test_operating_failures(capsys, tmp_path):
     write(tmp_path / "vce.txt", [("time", np.linspace(0, 1e-6, 11)), ("vce_xgm.q1", np.ones(11)), ("xout.q2", np.ones(11))])
     fails(capsys, "operating", tmp_path, "every vector but time must be a vce_NAME")
 
+    operating_files(tmp_path)
+    write(tmp_path / "supply.txt", [("time", np.linspace(0, 1e-6, 11)), ("vcc", np.ones(11)), ("icc", np.ones(11)),
+                                    ("vdig", np.ones(11)), ("idig", np.ones(11))])
+    fails(capsys, "operating", tmp_path, "supply.txt: no vector vcc_pad")
+
+    operating_files(tmp_path)
     (tmp_path / "vce.txt").unlink()
     fails(capsys, "operating", tmp_path, "vce.txt: no such file")
 
 
 # function
 
-def function_files(directory, errors, t0=5e-9, hold=20e-9, emf=0.02, tail=0.0):
+BASES = [f"b{side}{cell}" for side in "iq" for cell in range(9)]
+TIMING = ("--t0", "5e-9", "--hold", "20e-9")
+# one 0.35 V step of a 1 ns time constant settles within 5 mV in ln(70) ns
+STEP = [(1, "bq0", 0.35, 1e-9, 0.0)]
+
+
+def function_files(directory, errors, t0=5e-9, hold=20e-9, emf=0.02, tail=0.0, steps=STEP, bases=BASES):
     # sparse while a state settles, 1 ps steps while its tone runs
     time, phase = [np.linspace(0, t0, 5)], [np.zeros(5)]
     for state, error in enumerate(errors):
@@ -209,14 +204,18 @@ def function_files(directory, errors, t0=5e-9, hold=20e-9, emf=0.02, tail=0.0):
     time, phase = np.concatenate(time), np.concatenate(phase)
     write(directory / "function.txt", [("time", time), ("vsrc", emf * np.cos(OMEGA * time)), ("vout", 0.012 * np.cos(OMEGA * time + phase))])
 
-    strobe = np.linspace(0, 40e-9, 4001)
-    base = np.where(strobe <= 10e-9, 1.68, 2.03 + (1.68 - 2.03) * np.exp(-(strobe - 10e-9) / 1e-9))
-    write(directory / "settle.txt", [("time", strobe), ("base", base)])
+    # base nets at 1.88 V, with exponential steps (state, net, size, time constant, delay after the strobe)
+    time = np.arange(0, t0 + len(errors) * hold + 25e-12, 50e-12)
+    level = {base: np.full(len(time), 1.88) for base in bases}
+    for state, base, size, constant, delay in steps:
+        moved = np.clip(time - t0 - state * hold - delay, 0, None)
+        level[base] += size * (1 - np.exp(-moved / constant))
+    write(directory / "settle.txt", [("time", time), *level.items()])
 
 
 def test_function(capsys, tmp_path):
     function_files(tmp_path, FOUR_POINT_TWO)
-    code, figures, _ = run(capsys, "function", tmp_path, "--t0", "5e-9", "--strobe", "10e-9")
+    code, figures, _ = run(capsys, "function", tmp_path, *TIMING)
     assert code == 0
     assert figures == {
         "states_in_place": 16,
@@ -227,69 +226,145 @@ def test_function(capsys, tmp_path):
     errors = np.zeros(16)
     errors[6], errors[7] = 15, -15
     function_files(tmp_path, errors)
-    code, figures, _ = run(capsys, "function", tmp_path, "--t0", "5e-9")
+    code, figures, _ = run(capsys, "function", tmp_path, *TIMING)
     assert code == 0
-    assert figures == {"states_in_place": 14, "phase_rms_function_deg": pytest.approx(np.sqrt(2 * 15**2 / 16), abs=0.01)}
+    assert figures["states_in_place"] == 14
+    assert figures["phase_rms_function_deg"] == pytest.approx(np.sqrt(2 * 15**2 / 16), abs=0.01)
+
+
+@pytest.mark.parametrize("slow, fast", [((3, "bi4"), (9, "bq7")), ((9, "bq7"), (3, "bi4"))])
+def test_function_takes_the_slowest_base(capsys, tmp_path, slow, fast):
+    # a falling and a rising step, and a 4 mV kick on every net that stays inside the band
+    steps = [(*slow, -0.35, 1.2e-9, 0.0), (*fast, 0.35, 1e-9, 0.0)]
+    steps += [(5, base, 4e-3, 3e-9, 0.0) for base in BASES]
+    function_files(tmp_path, np.zeros(16), steps=steps)
+    assert post.main(["function", "--dir", str(tmp_path), *TIMING]) == 0
+    out = capsys.readouterr().out
+    assert f"base_settle_ns = {1.2 * np.log(70):.4f}" in out
+    assert f"slowest base settling: {slow[1]} after the strobe of state {slow[0]}" in out
+
+
+def test_function_base_still_moving_at_the_tone(capsys, tmp_path):
+    # a step that starts 18 ns after the strobe is within 5 mV of its end only 19.71 ns after it
+    function_files(tmp_path, np.zeros(16), steps=STEP + [(6, "bi2", 0.35, 0.5e-9, 18e-9)])
+    fails(capsys, "function", tmp_path, "bi2 settles 19.7 ns after the strobe of state 6, but the tone starts 19.5 ns after it", *TIMING)
+
+    function_files(tmp_path, np.zeros(16), steps=STEP + [(6, "bi2", 0.35, 0.5e-9, 17e-9)])
+    code, figures, _ = run(capsys, "function", tmp_path, *TIMING)
+    assert code == 0
+    assert figures["base_settle_ns"] == pytest.approx(17 - 0.5 * np.log(5e-3 / 0.35 + np.exp(-6)), abs=0.01)
 
 
 def test_function_guard(capsys, tmp_path):
     function_files(tmp_path, FOUR_POINT_TWO, tail=90.0)
-    _, figures, _ = run(capsys, "function", tmp_path, "--t0", "5e-9")
+    _, figures, _ = run(capsys, "function", tmp_path, *TIMING)
     assert figures["phase_rms_function_deg"] > 5.0
 
-    code, figures, _ = run(capsys, "function", tmp_path, "--t0", "5e-9", "--guard", "50e-12", "--fit", "0.25e-9")
+    code, figures, _ = run(capsys, "function", tmp_path, *TIMING, "--guard", "50e-12", "--fit", "0.25e-9")
     assert code == 0
     assert figures["phase_rms_function_deg"] == pytest.approx(4.2, abs=0.01)
-    fails(capsys, "function", tmp_path, "the fit must lie within the tone", "--t0", "5e-9", "--guard", "0.3e-9")
-    fails(capsys, "function", tmp_path, "the guard must not be negative", "--t0", "5e-9", "--guard=-50e-12")
+    fails(capsys, "function", tmp_path, "the fit must lie within the tone", *TIMING, "--guard", "0.3e-9")
+    fails(capsys, "function", tmp_path, "the guard must not be negative", *TIMING, "--guard=-50e-12")
 
 
 def test_function_failures(capsys, tmp_path):
     function_files(tmp_path, np.zeros(15))
-    fails(capsys, "function", tmp_path, "state 15: fit window", "--t0", "5e-9")
-    fails(capsys, "function", tmp_path, "outside the record", "--t0", "5e-9")
+    fails(capsys, "function", tmp_path, "state 15: fit window", *TIMING)
+    fails(capsys, "function", tmp_path, "outside the record", *TIMING)
 
     function_files(tmp_path, np.zeros(16), emf=0.0)
-    fails(capsys, "function", tmp_path, "state 0: no tone in vsrc", "--t0", "5e-9")
+    fails(capsys, "function", tmp_path, "state 0: no tone in vsrc", *TIMING)
 
     function_files(tmp_path, np.zeros(16))
-    fails(capsys, "function", tmp_path, "fewer than the 16 states", "--t0", "5e-9", "--states", "8")
-    fails(capsys, "function", tmp_path, "the fit must lie within the tone", "--t0", "5e-9", "--fit", "0.6e-9")
+    fails(capsys, "function", tmp_path, "fewer than the 16 states", *TIMING, "--states", "8")
+    fails(capsys, "function", tmp_path, "the fit must lie within the tone", *TIMING, "--fit", "0.6e-9")
+    with pytest.raises(SystemExit):
+        post.main(["function", "--dir", str(tmp_path), "--t0", "5e-9"])
+    capsys.readouterr()
+
+    # the base record alone too short, short of a net, flat, or gone
+    function_files(tmp_path, np.zeros(16))
+    settle = (tmp_path / "settle.txt").read_text().splitlines()
+    (tmp_path / "settle.txt").write_text("\n".join(settle[:len(settle) // 2]) + "\n")
+    fails(capsys, "function", tmp_path, "settle.txt: state 7 (1.45e-07 to 1.65e-07 s) lies outside the record", *TIMING)
+
+    function_files(tmp_path, np.zeros(16), bases=BASES[:-1])
+    fails(capsys, "function", tmp_path, "settle.txt: no vector bq8", *TIMING)
+
+    function_files(tmp_path, np.zeros(16), steps=[])
+    fails(capsys, "function", tmp_path, "no base net moved by more than 5 mV after any strobe", *TIMING)
 
     (tmp_path / "settle.txt").unlink()
-    fails(capsys, "function", tmp_path, "settle.txt: no such file", "--t0", "5e-9", "--strobe", "10e-9")
+    fails(capsys, "function", tmp_path, "settle.txt: no such file", *TIMING)
 
 
 # startup
 
-def startup_files(directory, finals, workpoint=(0.1,)):
-    write(directory / "workpoint.txt", [("v(vcc)", np.full(len(workpoint), 2.5)), ("vr", np.array(workpoint))])
+WORKPOINT = {"vr": 0.1, "drop_on": 0.26, "drop_off": 0.61, "drop_in": 1.2}
+
+
+def startup_files(directory, finals, workpoint=WORKPOINT, rows=1):
+    write(directory / "workpoint.txt", [("v(vcc)", np.full(rows, 2.5))] + [(name, np.full(rows, value)) for name, value in workpoint.items()])
     time = np.linspace(0, 10e-6, 11)
     for name, final in finals.items():
-        write(directory / f"startup_{name}.txt", [("time", time), ("vr", np.linspace(0, final, 11))])
+        # every quantity ends on its working point unless the run names another end
+        ends = dict(workpoint, **final)
+        write(directory / f"startup_{name}.txt", [("time", time)] + [(quantity, np.linspace(0, end, 11)) for quantity, end in ends.items()])
 
 
 @pytest.mark.parametrize("finals, worst", [
-    ({"cold": 0.104, "hot": 0.093}, 0.93),
-    ({"cold": 0.093, "hot": 0.104}, 0.93),
+    ({"cold": {"vr": 0.104}, "hot": {"vr": 0.093}}, 0.93),
+    ({"cold": {"vr": 0.093}, "hot": {"vr": 0.104}}, 0.93),
+    ({"cold": {"drop_on": 0.27}, "hot": {"drop_in": 1.14}}, 0.95),
+    ({"cold": {"drop_in": 1.14}, "hot": {"drop_on": 0.27}}, 0.95),
 ])
 def test_startup(capsys, tmp_path, finals, worst):
     startup_files(tmp_path, finals)
     code, figures, _ = run(capsys, "startup", tmp_path)
     assert code == 0
-    assert figures == pytest.approx({"ref_ratio": worst, "ref_ratio_cold": finals["cold"] / 0.1, "ref_ratio_hot": finals["hot"] / 0.1})
+    assert figures["ref_ratio"] == pytest.approx(worst)
+    assert set(figures) == {"ref_ratio", "ref_ratio_cold", "ref_ratio_hot"}
+
+
+def test_startup_ratio_is_the_worst_quantity_of_each_run(capsys, tmp_path):
+    startup_files(tmp_path, {"slow": {"vr": 0.102, "drop_off": 0.57}, "held": {"drop_on": 0.27, "drop_in": 1.32}})
+    code, figures, _ = run(capsys, "startup", tmp_path)
+    assert code == 0
+    assert figures == pytest.approx({"ref_ratio": 1.1, "ref_ratio_slow": 0.57 / 0.61, "ref_ratio_held": 1.1}, rel=1e-5)
+
+
+@pytest.mark.parametrize("rail, stuck", [("drop_on", 0.0), ("drop_off", 0.0), ("drop_in", 2.5), ("vr", 0.0)])
+def test_startup_catches_a_stuck_rail(capsys, tmp_path, rail, stuck):
+    # a rail at vcc has no drop, and one at ground drops the whole supply
+    startup_files(tmp_path, {"held": {rail: stuck}, "fast": {}})
+    code, figures, _ = run(capsys, "startup", tmp_path)
+    assert code == 0
+    assert figures["ref_ratio"] == pytest.approx(stuck / WORKPOINT[rail], rel=1e-5)
+    assert not 0.9 <= figures["ref_ratio"] <= 1.1
+    assert figures["ref_ratio_fast"] == pytest.approx(1.0)
 
 
 def test_startup_failures(capsys, tmp_path):
-    startup_files(tmp_path, {}, workpoint=(0.1,))
+    startup_files(tmp_path, {})
     fails(capsys, "startup", tmp_path, "no startup_NAME.txt")
 
-    startup_files(tmp_path, {"ramp": 0.1}, workpoint=(0.1, 0.11))
+    startup_files(tmp_path, {"ramp": {}}, rows=2)
     fails(capsys, "startup", tmp_path, "2 rows")
 
-    startup_files(tmp_path, {"ramp": 0.1})
+    startup_files(tmp_path, {"ramp": {}}, workpoint=dict(WORKPOINT, drop_off=-0.61))
+    fails(capsys, "startup", tmp_path, "startup_ramp.txt: working-point value -0.61 is not positive")
+
+    startup_files(tmp_path, {"ramp": {}})
+    write(tmp_path / "workpoint.txt", [("vr", np.array([0.1])), ("drop_on", np.array([0.26]))])
+    fails(capsys, "startup", tmp_path, "workpoint.txt: no vector drop_off")
+
+    startup_files(tmp_path, {"ramp": {}})
     write(tmp_path / "startup_ramp.txt", [("time", np.linspace(0, 1e-6, 11)), ("v(ref)", np.ones(11))])
     fails(capsys, "startup", tmp_path, "startup_ramp.txt: no vector vr")
+
+    startup_files(tmp_path, {"ramp": {}})
+    write(tmp_path / "startup_ramp.txt", [("time", np.linspace(0, 1e-6, 11)), ("vr", np.ones(11)), ("drop_on", np.ones(11))])
+    fails(capsys, "startup", tmp_path, "startup_ramp.txt: no vector drop_off")
 
 
 # stability

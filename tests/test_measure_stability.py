@@ -1,9 +1,15 @@
+import shutil
+from pathlib import Path
+
 import numpy as np
 import pytest
 import skrf
 
-from measure import stability
+from measure import post, stability
 from measure.spicedata import MeasureError
+from test_measure_post import fails, run, write
+
+CASES = Path(__file__).parent / "cases"
 
 
 def two_port(s11, s12, s21, s22, points=3):
@@ -66,6 +72,177 @@ def test_band_without_points_fails():
         stability.least_mu([IN_BAND], (70e9, 50e9))
     with pytest.raises(MeasureError, match="no network"):
         stability.least_mu([])
+
+
+# four-ports from the nodal admittance of in_p, in_n, out_p, out_n, 50 ohm a port
+
+def four_port(admittance, points=1):
+    y = np.asarray(admittance, dtype=complex)
+    unit = np.eye(4)
+    s = (unit - 50 * y) @ np.linalg.inv(unit + 50 * y)
+    return np.repeat(s[None], points, axis=0)
+
+
+def pi_pad(shunt_ohm, series_ohm):
+    # the same resistive pi on the p and the n side
+    y = np.zeros((4, 4))
+    for near, far in ((0, 2), (1, 3)):
+        y[near, near] += 1 / shunt_ohm + 1 / series_ohm
+        y[far, far] += 1 / shunt_ohm + 1 / series_ohm
+        y[near, far] -= 1 / series_ohm
+        y[far, near] -= 1 / series_ohm
+    return y
+
+
+def common_conductance(conductance):
+    # conductance that only the common mode sees at the output
+    y = np.zeros((4, 4))
+    y[2:, 2:] = conductance / 2
+    return y
+
+
+def test_mixed_mode_of_a_symmetric_network():
+    # series 50 ohm on each side and 100 ohm across the input, whose half circuits give
+    # Sdd -0.2, 0.4, 0.2 (a shunt 50 ohm ahead of a series 50 ohm) and Scc 1/3, 2/3, 1/3
+    y = np.zeros((4, 4))
+    for near, far in ((0, 2), (1, 3)):
+        y[[near, far], [near, far]] += 1 / 50
+        y[[near, far], [far, near]] -= 1 / 50
+    y[[0, 1], [0, 1]] += 1 / 100
+    y[[0, 1], [1, 0]] -= 1 / 100
+    differential, common = stability.mixed_mode(four_port(y))
+    assert differential[0] == pytest.approx(np.array([[-0.2, 0.4], [0.4, 0.2]]), abs=1e-12)
+    assert common[0] == pytest.approx(np.array([[1, 2], [2, 1]]) / 3, abs=1e-12)
+    assert list(stability.MODES.values()) == [100.0, 25.0]
+
+
+def test_mixed_mode_needs_a_four_port():
+    with pytest.raises(MeasureError, match="four-port"):
+        stability.mixed_mode(np.zeros((3, 2, 2)))
+    with pytest.raises(MeasureError, match="four-port"):
+        stability.mixed_mode(np.zeros((4, 4)))
+
+
+def test_attenuator_is_stable_in_both_modes():
+    # 6 dB matched pi (150, 37.5, 150 ohm), s21 of one half, so mu = 1 / 0.25
+    differential, common = stability.mixed_mode(four_port(pi_pad(150, 37.5)))
+    for two_port, z0 in ((differential, 100), (common, 25)):
+        assert two_port[0] == pytest.approx(np.array([[0, 0.5], [0.5, 0]]), abs=1e-12)
+        network = skrf.Network(frequency=skrf.Frequency.from_f([60e9], unit="Hz"), s=two_port, z0=z0)
+        assert stability.mu(network) == pytest.approx([4.0])
+
+
+def test_negative_common_conductance_shows_in_common_mode_only():
+    # -1/30 S at the pad's common-mode output: A = 0, B = 37.5, C = -4/150, D = 1.25, so
+    # Scc11 = 1.25, Scc21 = Scc12 = 3, Scc22 = 5 and mu = -0.5625 / 17.4375 = -1/31
+    differential, common = stability.mixed_mode(four_port(pi_pad(150, 37.5) + common_conductance(-1 / 30)))
+    assert differential[0] == pytest.approx(np.array([[0, 0.5], [0.5, 0]]), abs=1e-12)
+    assert common[0] == pytest.approx(np.array([[1.25, 3], [3, 5]]), abs=1e-12)
+    frequency = skrf.Frequency.from_f([60e9], unit="Hz")
+    assert stability.mu(skrf.Network(frequency=frequency, s=differential, z0=100)) == pytest.approx([4.0])
+    assert stability.mu(skrf.Network(frequency=frequency, s=common, z0=25)) == pytest.approx([-1 / 31])
+
+
+# rf_stability from the four single-ended runs of each state
+
+RF_FREQUENCY = np.array([1e9, 60e9, 100e9, 200e9])
+PAD = four_port(pi_pad(150, 37.5))[0]
+UNSTABLE = four_port(pi_pad(150, 37.5) + common_conductance(-1 / 30))[0]
+# 75 ohm from each output to ground makes the output shunt 50 ohm in both half circuits:
+# s11 -1/16, s21 0.375, s22 -0.25 and mu 2.5
+LOADED = four_port(pi_pad(150, 37.5) + np.diag([0, 0, 1 / 75, 1 / 75]))[0]
+
+
+def single_ended(differential, common):
+    # four-port of the given differential and common-mode two-ports, without mode conversion
+    mixed = np.zeros((len(differential), 4, 4), dtype=complex)
+    mixed[:, :2, :2], mixed[:, 2:, 2:] = differential, common
+    return stability.MIXED.T @ mixed @ stability.MIXED
+
+
+def port_files(directory, state, frequency, s, reverse_frequency=None):
+    # the four runs of one state, the last one on reverse_frequency if given
+    for driven in range(1, 5):
+        points = reverse_frequency if reverse_frequency is not None and driven == 4 else frequency
+        columns = [(f"s{port}{driven}", s[:, port - 1, driven - 1]) for port in range(1, 5)]
+        write(directory / f"port{driven}_{state}.txt", [("frequency", points)] + columns)
+
+
+def rf_files(directory, special=None, frequency=RF_FREQUENCY, reverse_frequency=None):
+    # every state the 6 dB pad but for special = {(state, frequency): single-ended matrix}
+    special = special or {}
+    for state in range(16):
+        s = np.repeat(PAD[None], len(frequency), axis=0)
+        for (where, point), matrix in special.items():
+            if where == state and point in frequency:
+                s[list(frequency).index(point)] = matrix
+        port_files(directory, state, frequency, s, reverse_frequency)
+
+
+def test_rf_stability_figures(capsys, tmp_path):
+    rf_files(tmp_path, {(9, 100e9): UNSTABLE, (3, 60e9): LOADED})
+    code, figures, _ = run(capsys, "rf_stability", tmp_path)
+    assert code == 0
+    assert figures == {
+        "mu_min": pytest.approx(2.5), "mu_min_freq_ghz": 60, "mu_min_band": pytest.approx(2.5),
+        "mu_cm_min": pytest.approx(-1 / 31, abs=1e-6), "mu_cm_min_freq_ghz": 100, "mu_cm_min_band": pytest.approx(2.5),
+    }
+
+
+def test_rf_stability_picks_the_least_state_in_either_order(capsys, tmp_path):
+    for loaded, unstable in ((4, 12), (12, 4)):
+        rf_files(tmp_path, {(loaded, 1e9): LOADED, (unstable, 60e9): UNSTABLE})
+        code, figures, _ = run(capsys, "rf_stability", tmp_path)
+        assert code == 0
+        assert (figures["mu_min"], figures["mu_min_freq_ghz"]) == (pytest.approx(2.5), 1)
+        assert (figures["mu_cm_min"], figures["mu_cm_min_freq_ghz"]) == (pytest.approx(-1 / 31, abs=1e-6), 60)
+        assert figures["mu_min_band"] == pytest.approx(4.0)
+
+
+def test_differential_network_of_a_state(tmp_path):
+    rf_files(tmp_path, {(5, 60e9): UNSTABLE})
+    differential = post.state_networks(tmp_path)
+    common = post.state_networks(tmp_path, "common")
+    assert len(differential) == len(common) == 16
+    assert differential[5].z0 == pytest.approx(100.0) and common[5].z0 == pytest.approx(25.0)
+    assert differential[5].s[1] == pytest.approx(np.array([[0, 0.5], [0.5, 0]]), abs=1e-7)
+    assert common[5].s[1] == pytest.approx(np.array([[1.25, 3], [3, 5]]), abs=1e-7)
+    with pytest.raises(MeasureError, match="mode 'odd'"):
+        post.state_networks(tmp_path, "odd")
+
+
+def test_port_order_of_the_files(tmp_path):
+    # forward and reverse differ in every entry, so a transposed or misplaced column shows
+    differential = np.array([[[0.1, -0.02j], [1.5 + 0.5j, 0.3]]])
+    common = np.array([[[0.4j, 0.05], [-0.7, 0.2 - 0.1j]]])
+    for state in range(16):
+        port_files(tmp_path, state, np.array([60e9]), single_ended(differential, common))
+    assert post.state_networks(tmp_path)[7].s == pytest.approx(differential, abs=1e-7)
+    assert post.state_networks(tmp_path, "common")[7].s == pytest.approx(common, abs=1e-7)
+
+
+def test_rf_stability_failures(capsys, tmp_path):
+    rf_files(tmp_path)
+    (tmp_path / "port3_12.txt").unlink()
+    fails(capsys, "rf_stability", tmp_path, "port3_12.txt missing")
+
+    rf_files(tmp_path, reverse_frequency=np.array([1e9, 60e9, 101e9, 200e9]))
+    fails(capsys, "rf_stability", tmp_path, "port1_0.txt and port4_0.txt hold different frequencies")
+
+    rf_files(tmp_path, frequency=np.array([1e9, 100e9, 200e9]))
+    fails(capsys, "rf_stability", tmp_path, "no frequency point from 50 to 70 GHz")
+
+    rf_files(tmp_path)
+    shutil.copy(CASES / "wrdata_word.txt", tmp_path / "port2_7.txt")
+    fails(capsys, "rf_stability", tmp_path, "port2_7.txt, line")
+
+    rf_files(tmp_path)
+    write(tmp_path / "port2_7.txt", [("frequency", RF_FREQUENCY)] + [(f"s{port}1", np.zeros(4, complex)) for port in range(1, 5)])
+    fails(capsys, "rf_stability", tmp_path, "no vector s12")
+
+    rf_files(tmp_path)
+    write(tmp_path / "port1_3.txt", [("frequency", RF_FREQUENCY)] + [(f"s{port}1", np.ones(4)) for port in range(1, 5)])
+    fails(capsys, "rf_stability", tmp_path, "vector s11 is real")
 
 
 def loop(margin, crossing=1e6):

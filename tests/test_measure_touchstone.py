@@ -9,6 +9,7 @@ from measure import touchstone
 from measure.spicedata import MeasureError
 from test_measure_datasheet import run_folder
 from test_measure_post import write
+from test_measure_stability import port_files, single_ended
 
 CASES = Path(__file__).parent / "cases"
 FREQUENCY = np.array([1e9, 60e9, 200e9])
@@ -23,11 +24,13 @@ def parameters(state):
     return s11, s21, s12, s22
 
 
-def rf_files(folder, reverse_frequency=FREQUENCY):
+def rf_files(folder, reverse_frequency=None):
+    # a common mode unlike the differential one, so that a mix-up of the modes shows
     for state in range(16):
         s11, s21, s12, s22 = parameters(state)
-        write(folder / f"fwd_{state}.txt", [("frequency", FREQUENCY), ("s11", s11), ("s21", s21)])
-        write(folder / f"rev_{state}.txt", [("frequency", reverse_frequency), ("s12", s12), ("s22", s22)])
+        differential = np.stack([np.stack([s11, s12], axis=-1), np.stack([s21, s22], axis=-1)], axis=-2)
+        common = np.stack([np.stack([s22, -s21], axis=-1), np.stack([0.3 * s12, s11], axis=-1)], axis=-2)
+        port_files(folder, state, FREQUENCY, single_ended(differential, common), reverse_frequency)
 
 
 def test_files_read_back(tmp_path):
@@ -54,22 +57,23 @@ def test_files_read_back(tmp_path):
 def test_failures(tmp_path, capsys):
     folder = run_folder(tmp_path, "rf_stability")
     rf_files(folder)
-    (folder / "rev_12.txt").unlink()
-    with pytest.raises(MeasureError, match="rev_12.txt missing"):
+    (folder / "port2_12.txt").unlink()
+    with pytest.raises(MeasureError, match="port2_12.txt missing"):
         touchstone.networks(folder)
 
     rf_files(folder)
-    shutil.copy(CASES / "wrdata_word.txt", folder / "fwd_3.txt")
-    with pytest.raises(MeasureError, match="fwd_3.txt, line 3: a value is not a number"):
+    shutil.copy(CASES / "wrdata_word.txt", folder / "port1_3.txt")
+    with pytest.raises(MeasureError, match="port1_3.txt, line 3: a value is not a number"):
         touchstone.networks(folder)
 
     rf_files(folder, reverse_frequency=np.array([1e9, 61e9, 200e9]))
-    with pytest.raises(MeasureError, match="fwd_0.txt and rev_0.txt hold different frequencies"):
+    with pytest.raises(MeasureError, match="port1_0.txt and port4_0.txt hold different frequencies"):
         touchstone.networks(folder)
 
     rf_files(folder)
-    write(folder / "rev_5.txt", [("frequency", FREQUENCY), ("s12", np.ones(3)), ("s22", np.zeros(3, complex))])
-    with pytest.raises(MeasureError, match="vector s12 is real"):
+    columns = [(f"s{port}3", np.ones(3) if port == 2 else np.zeros(3, complex)) for port in range(1, 5)]
+    write(folder / "port3_5.txt", [("frequency", FREQUENCY)] + columns)
+    with pytest.raises(MeasureError, match="vector s23 is real"):
         touchstone.networks(folder)
 
     assert touchstone.main(["--run", str(tmp_path / "missing"), "--out", str(tmp_path / "out")]) == 1

@@ -52,6 +52,24 @@ def test_vce_max_over_the_tail_in_both_orders():
     assert waveform.vce_max(time, {"vce_q1": high, "vce_q2": low}) == ("vce_q1", pytest.approx(1.42))
 
 
+def test_vce_min_over_the_tail_in_both_orders():
+    time = np.linspace(0, 1e-6, 101)
+    early = np.where(time < 0.5e-6, 0.05, 0.42)
+    late = np.full_like(time, 0.4)
+    late[-5] = 0.33
+    assert waveform.vce_min(time, {"vce_tail": early, "vce_follower": late}) == ("vce_follower", pytest.approx(0.33))
+    assert waveform.vce_min(time, {"vce_follower": late, "vce_tail": early}) == ("vce_follower", pytest.approx(0.33))
+    assert waveform.vce_min(time, {"vce_tail": late, "vce_follower": early}) == ("vce_tail", pytest.approx(0.33))
+
+
+def test_vce_extremes_need_devices_and_a_rising_time():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(MeasureError, match="no collector-emitter"):
+        waveform.vce_min(time, {})
+    with pytest.raises(MeasureError, match="rise"):
+        waveform.vce_min(time[::-1], {"vce_tail": np.ones(11)})
+
+
 def test_rail_drop_at_the_end():
     assert waveform.rail_drop(np.array([2.5, 2.625]), np.array([2.0, 2.155])) == pytest.approx(0.47)
     assert waveform.rail_drop(np.array([2.5, 2.625]), np.array([2.0, 1.805])) == pytest.approx(0.82)

@@ -1,11 +1,22 @@
 onevane model block: input pair, from the 100 ohm source into held collectors
-* the model command adds the corner, the cells and v_col, the emitter-node level
+* the model command adds the corner, the cells and v_col, the collector level of the paths
+* block, and takes the routes' and capacitors' values from the channel
 
-xgm in_p in_n i_p i_n qa_p qa_n vcc 0 vb_in vb_tail input_gm
+xgm gm_in_p gm_in_n gm_i_p gm_i_n gm_q_p gm_q_n vcc 0 vb_in vb_tail input_gm
+
+* input routes
+xw_in_p in_p gm_in_p 0 route values=channel
+xw_in_n in_n gm_in_n 0 route values=channel
 
 * bias last, after every self-heating npn13g2, as in the channel
 xbias vcc 0 vb_tail vb_in vb_on vb_off bias
-vsup vcc 0 {vdd}
+
+* supplies through the bond wires, with the channel's decoupling
+.include $ROOT/bench/supply.sp
+xdec1 vcc 0 cap_cmim values=channel
+xdec2 vcc 0 cap_cmim values=channel
+xdec3 vcc 0 cap_cmim values=channel
+xdec4 vcc 0 cap_cmim values=channel
 
 * 100 ohm differential source
 vin_p sp 0 dc 0 ac 0 sin(0 0 60e9)
@@ -13,11 +24,11 @@ vin_n sn 0 dc 0 ac 0 sin(0 0 60e9)
 rin_p sp in_p 50
 rin_n sn in_n 50
 
-* collectors held at the level of the emitter nodes they feed
-vc_ip i_p 0 dc {v_col} ac 0
-vc_in i_n 0 dc {v_col} ac 0
-vc_qp qa_p 0 dc {v_col} ac 0
-vc_qn qa_n 0 dc {v_col} ac 0
+* collectors held at the level they have in the paths block
+vc_ip gm_i_p 0 dc {v_col} ac 0
+vc_in gm_i_n 0 dc {v_col} ac 0
+vc_qp gm_q_p 0 dc {v_col} ac 0
+vc_qn gm_q_n 0 dc {v_col} ac 0
 
 .options method=gear reltol=1e-4
 .control

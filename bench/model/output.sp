@@ -1,13 +1,26 @@
 onevane model block: sum-node load and output stage into 100 ohm
-* the model command adds the corner, the cells and the sum and output wire loads
+* the model command adds the corner and the cells, and takes the routes' and capacitors'
+* values from the channel
 
-xout sum_p sum_n out_p out_n vcc 0 vb_on vb_tail output_stage
+xout os_sum_p os_sum_n os_out_p os_out_n vcc 0 vb_on vb_tail output_stage
+
+* routes from the array's sum nets and to the output
+xw_sum_p sum_p os_sum_p 0 route values=channel
+xw_sum_n sum_n os_sum_n 0 route values=channel
+xw_out_p os_out_p out_p 0 route values=channel
+xw_out_n os_out_n out_n 0 route values=channel
 
 * bias last, after every self-heating npn13g2, as in the channel
 xbias vcc 0 vb_tail vb_in vb_on vb_off bias
-vsup vcc 0 {vdd}
 
-* sum nodes driven at the supply level
+* supplies through the bond wires, with the channel's decoupling
+.include $ROOT/bench/supply.sp
+xdec1 vcc 0 cap_cmim values=channel
+xdec2 vcc 0 cap_cmim values=channel
+xdec3 vcc 0 cap_cmim values=channel
+xdec4 vcc 0 cap_cmim values=channel
+
+* sum nets driven at the supply level, at the array's edge
 vs_p sum_p 0 dc {vdd} ac 0 sin({vdd} 0 60e9)
 vs_n sum_n 0 dc {vdd} ac 0 sin({vdd} 0 60e9)
 
@@ -31,7 +44,7 @@ option noinit
 
 * one side's collector current
 op
-let side_current = -l.xout.xlo_p.l1#branch
+let side_current = @q.xout.xq_p.qnpn13g2[ic]
 wrdata output_op.txt side_current
 
 * input admittance and voltage gain into the load
