@@ -40,8 +40,8 @@ signoff: all
 crossed: all
 	$(PYTHON) corners/crossed.py -j 4
 
-# the fitted model over the band and through a power sweep of every state, at each corner,
-# recorded in doc/records.rst
+# the fitted model over the band and through a power sweep of every state, and the
+# floating-load kick, at each corner, recorded in doc/records.rst
 records: all
 	$(PYTHON) model/records.py -j 4
 

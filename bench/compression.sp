@@ -30,8 +30,9 @@ option noinit
 save v(sp) v(sn) v(out_p) v(out_n)
 
 * available power in the 100 ohm differential source in dbm below 0, two small-signal
-* levels then 2 db steps through the compression of every corner
-compose below values 24 21 18 16 14 12 10 8 6 4 2
+* levels then 2 db steps through the compression of every corner, which lies from -12 to
+* -3 dbm
+compose below values 24 21 14 12 10 8 6 4 2
 let step = 0
 while step < length(below)
   let pin_dbm = -below[$&step]

@@ -90,9 +90,7 @@ rload_n out_n 0 50
 
 * xtrtol keeps trtol at its analog default of 7; the xspice bridges would drop it to 1 and
 * lengthen the run by half
-* klu replaces sparse 1.3, which fills in around vcc once the supply sits behind the bond
-* wire and then spends most of the run factoring
-.options method=gear reltol=1e-4 noinit xtrtol=7 klu
+.options method=gear reltol=1e-4 noinit xtrtol=7
 
 .control
 set num_threads=1

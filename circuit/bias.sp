@@ -28,7 +28,7 @@ xmout g x vcc vcc sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.7
 xmtail tail nbias gnd gnd sg13_hv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 10 ua
 
 * output stage
-xmpass out g vcc vcc sg13_hv_pmos w=160u l=0.5u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166u $ short and wide, so its gate sits within 1 v of vcc and the error amplifier's nmos pair stays saturated at the 0.25 v drop of the cold corner
+xmpass out g vcc vcc sg13_hv_pmos w=160u l=0.5u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166u $ short and wide, so its gate sits within 1 v of vcc and the error amplifier's nmos pair stays saturated at the 0.22 v drop of the cold corner
 xmsink out nbias gnd gnd sg13_hv_nmos w=200u l=2u ng=20 as=42p ad=40p ps=244.2u pd=224u $ 400 ua, sinks the charge that switching bases dump on the rail
 xrz out comp gnd rppd w=1u l=16u $ moves the miller zero into the left half-plane
 xcc comp g cap_cmim w=52u l=52u $ 4 pf, margin holds with 20 pf more on the rail

@@ -28,8 +28,8 @@ xrbs_p g_p b_p gnd rsil w=4u l=0.8u
 xrbs_n g_n b_n gnd rsil w=4u l=0.8u
 xq_p o_p b_p e_p gnd npn13G2 Nx=8 selft=0 dtemp=16.2
 xq_n o_n b_n e_n gnd npn13G2 Nx=8 selft=0 dtemp=16.2
-xre_p e_p tail gnd rsil w=6u l=1.75u $ 3.5 ohm
-xre_n e_n tail gnd rsil w=6u l=1.75u
+xre_p e_p tail gnd rsil w=8u l=2.7u $ 3.5 ohm, 8 um wide for the 2 ma/um limit of rsil at fast_hot
+xre_n e_n tail gnd rsil w=8u l=2.7u
 
 * neutralisation
 * the cross-coupled 16 ff cancels most of the pair's base-collector capacitance, so the

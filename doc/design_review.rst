@@ -64,7 +64,8 @@ row. The table keeps each finding, the fix taken and the run that covers it.
        5e5 time points, 17 to 40 minutes a corner for the function bench.
      - serious
      - Each state is held 20 ns and the tone runs only in the last 0.5 ns of it. One
-       strobe was timed at slow_cold before the full sequence was written.
+       strobe was timed at slow_cold before the full sequence was written. Since the
+       review of the release each state is held 15 ns, as long as its base nets need.
      - ``function`` prints its own wall time, which must stay at or below 10 minutes.
    * - 7
      - Referencing the function window to state 0 adds state 0's own error to every
@@ -213,3 +214,103 @@ locked corners with the array extracted, unless stated.
      - Not yet taken. The start-up bench echoes the working point of every rail, but
        no figure is judged on it.
      - none
+
+Review of the release
+---------------------
+
+The released channel was read block by block, its extracted array compared with its
+schematic, and the doubtful points run in ngspice at one corner each. The rows below are
+its findings. The changes that fixed them are described in the README's design section
+and in the design failures. Figures are from ``signoff sim signoff/onevane.toml BENCH``
+or from copies of the same decks at the five locked corners with the array extracted,
+unless stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 23
+     - The output stage oscillates in common mode. Its common-mode output conductance is
+       negative from 61.5 to 74 GHz, a common-mode kick grows by about 2 % per 100 ps
+       with a floating 100 ohm load at fast_cold, and the differential mu cannot see it.
+     - serious
+     - Split input termination with a decoupled centre, a centre-tapped sum node fed
+       through 10 ohm, a 10 ohm, 0.6 pF tail damper, 3.6 ohm base stoppers and 600 ohm
+       base bias resistors. The lock's rf_stability_cm row judges the common-mode
+       two-port referred to 25 ohm.
+     - ``rf_stability`` prints ``mu_cm_min`` at the five corners; the kick run in
+       doc/records.rst (``make records``).
+   * - 24
+     - Every spiral has 4 fF and a loss flat in frequency. A 350 pH spiral carries 20
+       to 30 fF, and 24 fF on the emitter shunt inductors moves the I/Q phase from 89.8
+       to 83.3 degrees at tt.
+     - serious
+     - circuit/inductor.sp from each spiral's geometry on TopMetal2, with Q = 15 at
+       60 GHz and the track's oxide and edge capacitance; the pi section and the sum
+       node retuned.
+     - tests/test_inductor.py; ``sparam`` at the five corners.
+   * - 25
+     - The RF MIMs are cap_cmim. As cap_rfcmim the average gain at tt moves from 2.27
+       to 3.81 dB.
+     - serious
+     - Every RF MIM of 7 um or more is cap_rfcmim, with its bottom plate on the quieter
+       side. Retuned with the other changes.
+     - ``sparam`` and ``compression`` at the five corners.
+   * - 26
+     - No route has inductance, the nets inside the undrawn stages have no load, and
+       sum_p and sum_n leave the array 53 um apart with equal loads.
+     - serious
+     - A floor plan in the README, a TopMetal1 route model (circuit/route.sp) on every
+       RF route with its length, sum_p and sum_n at 30 and 20 um as drawn, and loads on
+       the nets inside input_gm and output_stage.
+     - ``sparam`` at the five corners.
+   * - 27
+     - The benches feed vcc from an ideal source, although vcc is the RF return of the
+       sum, output and dump collectors, and the IP has no decoupling.
+     - serious
+     - bench/supply.sp (0.5 nH and 0.2 ohm on vcc and vdd_dig) in every bench, and
+       24 pF of MIM decoupling on vcc inside the IP.
+     - ``rf_stability``, ``stability``, ``sparam`` and ``function`` at the five corners.
+   * - 28
+     - The input tail runs at Vce 0.32 V with its base-collector junction 0.54 V forward
+       at slow_cold and 2.375 V, and ``operating`` prints only the highest Vce and leaves
+       the vb_in follower out.
+     - serious
+     - The input tail is four Nx = 2 devices at twice the unit's current density with
+       73 ohm each, and the vb_on drop is 0.26 V at 27 C (0.22 to 0.32 V). ``operating``
+       prints ``vce_min_v`` over every npn13G2, the follower and the bias block included:
+       0.368 to 0.407 V at 2.375 V and 0.616 to 0.655 V at 2.625 V, always the input tail,
+       with the highest Vce at most 1.408 V and the input pair's Vbc at most 0.072 V.
+     - ``operating`` at the five corners and both supply ends, ``vce_min_v``.
+   * - 29
+     - Compression is fitted 150 to 300 ps after a full-amplitude tone starts, while the
+       couplings settle in 0.7 to 1.3 ns.
+     - serious
+     - The tone rises over a 1 ns raised-cosine ramp and each level is fitted from 3.0 to
+       3.25 ns. At fast_cold a fit from 4.0 to 4.25 ns moves the input P1dB by 0.0002 dB
+       (-11.172 dBm either way).
+     - ``compression`` at the five corners.
+   * - 30
+     - The start-up and stability benches load the bias with a replica instead of the
+       18 base drivers, and start-up judges only the PTAT current, so a stuck vb_on
+       passes.
+     - minor
+     - Both benches load the bias with the whole channel: the 18 base drivers with their
+       base capacitors, the array, the input pair and the output stage, through the
+       supply network. ``ref_ratio`` is the worst of the PTAT current and the drops of
+       vb_on, vb_off and vb_in below vcc, each over its working point. With the whole
+       channel as load the fast and slow ramps start even without the start-up device,
+       so the held run catches the planted fault.
+     - ``startup`` and ``stability`` at the five corners.
+   * - 31
+     - The sum-node tank is tuned to 65 GHz, so the average gain at tt runs from -0.14 dB
+       at 57 GHz to +4.61 dB at 64 GHz, and over the corners from -3.25 to +8.40 dB.
+     - serious
+     - The tanks are centred in the band. ``sparam`` prints the average gain at 57 and
+       64 GHz, and its three values lie within 1.6 dB of each other at every corner.
+     - ``sparam`` at the five corners, ``gain_avg_57_db`` and ``gain_avg_64_db``.

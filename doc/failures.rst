@@ -326,3 +326,73 @@ fundamental of 1.7 times the DC half current, which no limiter at that current c
 The cause of the higher limit was not traced. Each law is now a soft limiter,
 ``x / (1 + |x|^2p)^(1/2p)``, whose sharpness p and limit are both fitted to a tone sweep
 of its own block. The model then gives -7.3 dBm at tt.
+
+Common-mode oscillation of the released output stage
+----------------------------------------------------
+
+A mixed-mode run of the released channel (four 50 ohm single-ended ports, fast_cold,
+state 0) gave the common-mode two-port a negative mu from 40 to 200 GHz, although the
+differential mu was 1.0042. With an ideal vcc and a floating 100 ohm load a common-mode
+kick grew by about 2 % per 100 ps. The input termination and the sum-node resistor were
+differential only, the two sum-node inductors to vcc formed the same tank in common
+mode, and the output pair's tail is a capacitance at RF. The input termination is now
+two halves to a decoupled centre and the sum-node spirals meet at a centre tap fed
+through 10 ohm. The first such run gave a least common-mode mu of 1.006, at 1 GHz, at the
+five corners.
+
+Spiral capacitance pulled the I/Q phase to 97 degrees
+-----------------------------------------------------
+
+With each spiral built from its geometry, the 350 pH emitter shunt spirals carry 16 fF
+to the substrate at each end and the pi section's spirals 8 fF, against 2 fF before. The
+I/Q phase at tt rose to 97.0 degrees and the RMS phase error at 64 GHz to 5.5 degrees.
+The pi section's MIMs were cut from 6.5 to 6.3 um (about 59 fF), which gives 89.3 to
+91.8 degrees over the five corners.
+
+Sum route between the array and its tank
+----------------------------------------
+
+The first floor plan placed the sum-node spirals at the output pair, 66 and 75 um of
+route from the array. The array's collector capacitance then sat behind 33 to 38 pH of
+route, which formed a second resonance with the tank, and the average gain at 60 GHz
+spread over 12.6 dB across the corners with its peak near 55 GHz. The spirals now sit at
+the array's corners, 20 and 30 um from its sum exits, and 30 um feeds inside
+output_stage carry the signal to the pair's coupling capacitors.
+
+Operating points lost to NaN in the self-heating model
+------------------------------------------------------
+
+After the passives were made real, some states lost their AC operating point at some
+corners (state 6 at fast_cold in one trial, state 12 at slow_hot in another), after
+minutes of gmin stepping, with 'the temperature limiting function received NaN' and
+singular matrices at the rail buffers' compensation nodes. A gmin of 1e-10 S in every
+sign-off run (100 pS across each junction, 0.3 nA at the highest reverse bias) settled
+the first case, and the self-heating devices of the input pair and the output stage now
+take selft = 0 with their own rise at tt, which settled the second. The thermal time
+constant of these devices is about 5 ns, long against every RF run, and their rise moves
+by up to 6 K over the corners, which the fixed value leaves out.
+
+Common-mode resonance near 150 GHz
+----------------------------------
+
+With the real spirals and the routes, the damped channel still gave a least common-mode
+mu of 0.60 at 142 GHz at fast_cold, with |Scc22| of 1.63. A 10 ohm, 0.6 pF damper from
+the output pair's tail to ground raised it to 0.955. 3.6 ohm base stoppers and 600 ohm
+base bias resistors, which damp the bases in common mode, took it to above 1 at every
+frequency, with the least value at 1 GHz.
+
+Gain at slow_hot after the damping
+----------------------------------
+
+The base stoppers and the lower base bias resistors cost 1.6 dB, and the average gain at
+slow_hot fell to -3.05 dB, 0.95 dB above the row. The output pair now runs at 8 mA a side
+(Nx = 8, 3.5 ohm degeneration, a 64-unit tail and 16 fF neutralisation), and the
+sum-node spirals were cut to 37 um to centre the tank again.
+
+Compression fitted before the couplings settled
+-----------------------------------------------
+
+The compression bench switched on its full tone at time zero and fitted 150 to 300 ps
+later, while the coupling capacitors and the base bias settle in 0.7 to 1.3 ns. The tone
+now rises over a 1 ns raised-cosine ramp, each level runs 3.25 ns and the fit takes the
+last 250 ps. At 1 ps steps with trapezoidal integration a level costs about 20 s.

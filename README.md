@@ -28,35 +28,110 @@ clk rst_n load next_state[3:0] strobe --> [decoder]       [bias] --> vb_tail vb_
 
 ## Design
 
-The gain over the five corners is set by the sum node and the output stage, because
-every state shares them. Their design follows from probes of state 0 at 60 GHz, which
-placed most of the first landing's 11 dB spread of average gain in the common-base stage
-into the sum node and in the output stage, and almost all of it in the HBT corner and
-the temperature.
+Every part that silicon adds to the schematic is in the signed-off view. Each spiral is
+circuit/inductor.sp built from its drawn geometry on TopMetal2: the current-sheet
+inductance of "Simple Accurate Expressions for Planar Spiral Inductances" (IEEE Journal
+of Solid-State Circuits, 1999), a series loss that rises as the square root of frequency
+and gives Q = 15 at 60 GHz, the underpass capacitance, and the oxide and edge capacitance
+of the track to the substrate, split between the two ends. Every RF MIM of 7 um or more
+is the kit's cap_rfcmim, with its plate inductance and bottom-plate path. Each RF route
+between blocks is a TopMetal1 pi section (circuit/route.sp, 0.5 pH/um, the kit's area and
+edge capacitance and sheet resistance) with its length from the floor plan below. The
+benches feed vcc and vdd_dig through 0.5 nH and 0.2 ohm of bond wire and pad
+(bench/supply.sp), and the IP holds 24 pF of MIM decoupling on vcc and 2 pF on vdd_dig.
 
-The sum node is loaded by 53 pH inductors to vcc and a 2.7 kohm differential rppd
-resistor. The output bases hang on it through 0.6 pF coupling capacitors and 1.1 kohm
-rppd bias resistors to vb_on. The node's real part is about 240 ohm differential at its
-peak, shared between these resistors, the inductors' loss, the output pair's input and
-the array. The tank is tuned above
-the band, to 65 GHz at tt with the array extracted. The slow HBT corner adds collector
-capacitance and pulls it toward 60 GHz, which makes up for part of that corner's lower
-fT, and the fast corner pushes it away.
+| spiral | block | outer (um) | width (um) | spacing (um) | turns | L (pH) | C to substrate, each end (fF) | Q at 60 GHz |
+|---|---|---|---|---|---|---|---|---|
+| emitter shunt, I and Q | onevane | 72 | 6 | 2 | 2 | 353 | 15.7 | 15 |
+| pi section, each side | quarter_wave | 60 | 8 | 2 | 1 | 95 | 7.6 | 15 |
+| sum node, each side | output_stage | 37 | 8 | 2 | 1 | 42 | 4.2 | 15 |
+| output collector, each side | output_stage | 54 | 8 | 2 | 2 | 152 | 10.5 | 15 |
 
-The output stage is a pair of Nx = 6 npn13G2 at 6 mA a side with 4.7 ohm rsil
-degeneration, 150 pH collector inductors and a 130 ohm back termination a side. Two
-cross-coupled 12 fF MIM capacitors neutralise most of the pair's base-collector
-capacitance, so the sum node sees no Miller load that follows the HBT corner. The full
-16 fF over-neutralises the fast corner, where it gave |S22| of 1.7 near 70 GHz.
+The two-turn spirals also carry 0.5 and 0.8 fF across their ends from the underpass.
+
+### Common mode
+
+A differential tank is a tank in common mode too, and the released output stage
+oscillated there with a floating load. Each port and tank is therefore damped in common
+mode. The input termination is two 50 ohm halves to a centre decoupled by 0.6 pF, which
+also feeds the base bias. The two sum-node spirals meet at a centre tap fed from vcc
+through 10 ohm, which damps the tank in common mode and carries no differential current.
+The output pair's tail, a capacitance at RF that gives the pair a negative common-mode
+resistance, is made resistive by 10 ohm through 0.6 pF to ground, and 3.6 ohm base
+stoppers with 600 ohm base bias resistors take the last common-mode resonance of the
+pair near 150 GHz below unity. The stability bench judges the common-mode two-port
+referred to 25 ohm as well as the differential one, so the channel is stable with any
+passive common-mode termination, a floating load included.
+
+### Gain over the corners
+
+The HBT corner sets most of the gain spread. Probes of state 0 at 60 GHz put 3.4 dB of
+the spread between slow_hot and fast_cold in the input pair's transconductance, about
+6 dB in the common-base stage and the sum node, and 3 dB in the output stage, and
+changing only the resistor or capacitor corner moves the gain by under 0.7 dB. The
+tanks are centred in the band instead of tilted against the corner: the sum-node tank
+sits near 61 GHz at tt with the extracted array and the routes, so that the average
+gain at 57, 60 and 64 GHz lies within 1.6 dB at every corner. The gain
+is lowest at slow_hot and highest at fast_cold, where the output stage compresses first,
+so the output pair runs at 8 mA a side (Nx = 8, 3.5 ohm degeneration) to hold both rows.
+The self-heating npn13G2 of the input pair and the output stage take selft = 0 with
+their own temperature rise at tt, because the kit's self-heating model sent the
+operating point to NaN during gmin stepping at some corners and states, and the device's
+5 ns thermal time constant is long against every RF run.
+
+### Floor plan
+
+The drawn array (40 x 57 um) is the reference. The input pair and the pi section sit
+above it, on the side of its emitter buses, and the output stage to its right, with its
+two sum-node spirals at the array's top and bottom right corners, where sum_p and sum_n
+leave the array 53 um apart. The base drivers stand in a column on the array's left, and
+the bias block and the supply decoupling below it. Coordinates are of each block's
+centre, in um, from the array's lower left corner.
+
+| block | centre (x, y) | size |
+|---|---|---|
+| vga_array (drawn) | 20, 28 | 40 x 57 |
+| input_gm | 10, 100 | 40 x 30 |
+| quarter_wave, both sides | 75, 110 | 130 x 60 |
+| emitter shunt spirals, I and Q | -45, 95 and 150, 95 | 72 x 72 each |
+| output_stage, pair and back terminations | 95, 28 | 40 x 40 |
+| sum-node spirals | 70, 75 and 70, -20 | 37 x 37 each |
+| output collector spirals | 140, 60 and 140, -5 | 54 x 54 each |
+| base drivers, 18 | -30, 28 | 30 x 120 |
+| bias and decoupling | 40, -90 | 200 x 80 |
+
+| route | from, to | length (um) |
+|---|---|---|
+| in_p, in_n | port to input_gm | 20 each |
+| i_p, i_n | input_gm to the array's I buses | 40 each |
+| qa_p, qa_n | input_gm to the pi section | 30 each |
+| q_p, q_n | pi section to the array's Q buses | 40 each |
+| sh_i, sh_q | emitter buses to the shunt spirals | 20 each side |
+| sum_p | array top edge to its sum-node spiral | 30 |
+| sum_n | array bottom edge to its sum-node spiral | 20 |
+| feed_p, feed_n | sum-node spirals to the output pair's coupling capacitors (inside output_stage) | 30 each |
+| out_p, out_n | output coupling to the port | 20 each |
+
+The base tracks carry 2 fF each, and the nets inside input_gm and output_stage, which are
+not drawn, carry estimated loads in those files.
+
+### Headroom and bias
 
 Headroom at the low supply is set by the input pair, whose collectors sit a steering
 Vbe under vb_on. Its base reference vb_in is therefore taken from vb_on too, through an
 npn13G2 follower at a tenth of the steering devices' current density, and buffered.
 The input pair's base then sits 50 to 70 mV above its collectors at every supply and
-temperature. The vb_on drop is 0.30 V at 27 C (PTAT, 0.25 to 0.36 V over temperature),
-which holds every npn13G2 under 1.45 V at 2.625 V. The rail buffer's pass device is
-160/0.5 um, so that its gate stays within 1 V of vcc and the error amplifier's input
+temperature. The vb_on drop is 0.26 V at 27 C (PTAT, 0.22 to 0.32 V over temperature),
+which holds every npn13G2 under 1.45 V at 2.625 V. The input tail is four Nx = 2 devices
+at twice the unit's current density with 73 ohm each, so that its Vbe takes part of the
+degeneration and the tail keeps 0.35 V of Vce at 2.375 V. The rail buffer's pass device
+is 160/0.5 um, so that its gate stays within 1 V of vcc and the error amplifier's input
 pair stays saturated at the smallest drop.
+
+The start-up and stability benches load the bias with the whole channel through the
+supply network. The base nets settle within 5 mV in up to 11 ns after a strobe, set by
+the recovery of the shared vb_on and vb_off rails from the strobe's kick, so the
+function bench holds each state 15 ns, three clock periods at 200 MHz.
 
 ## Results
 
@@ -166,14 +241,20 @@ because the extraction keeps sizes but not those instance parameters. `make layo
 redraws doc/vga_array_layout.png with KLayout.
 
 The crossings of device and passive corners run outside CI with `make crossed`, which
-rewrites doc/crossed_corners.rst.
+rewrites doc/crossed_corners.rst. That record predates the real passives, routes and
+supply network and has not been run again on this circuit.
 
 The model bench (`signoff sim signoff/onevane.toml model --corner tt`) simulates the
 input pair, the steering array with the quarter-wave section, and the output stage on
 their own at the corner, fits model/onevane.va to them, compiles it with OpenVAF and
 compares its 16 states at 60 GHz with the transistor channel. `make records` runs it at
 the five corners and takes the fitted model over 50 to 70 GHz and through an input power
-sweep of every state, into doc/records.rst.
+sweep of every state, into doc/records.rst. It also runs the kick bench (bench/kick.sp)
+in states 0 and 8 at the five corners: the channel on a floating 100 ohm load with 20 fF a
+side, a common-mode current kick into both outputs, and the ratio of the ring's envelope
+1 ns later to its start, which must show a decaying ring. `python3 model/records.py
+--section kick` reruns that section alone. The kick bench has no row, so `signoff run`
+leaves it out.
 
 `make datasheet` redraws the plots in doc/ from runs at tt with the array extracted, and
 `make touchstone` writes one .s2p file a state, 1 to 200 GHz at 100 ohm differential,
