@@ -144,8 +144,9 @@ Performance
 
 The figures below are from ``signoff run signoff/onevane.toml`` on the final design, with
 the drawn steering array extracted (capacitance only) and every other block at
-transistor level from its schematic, with the estimated wire loads between the blocks.
-This is the signed-off view, marked extracted. Gains are the magnitude of S21 between 100 ohm
+transistor level from its schematic, with the spirals modelled from their geometry, the
+kit's RF MIMs, the routes of the floor plan and the supply network of bond wires and
+on-chip decoupling. This is the signed-off view, marked extracted. Gains are the magnitude of S21 between 100 ohm
 differential ports at 60 GHz, and phase and gain errors are over the 16 states after the
 mean offset is removed.
 
@@ -308,13 +309,11 @@ input pair's I/Q split and the steering cells' shares set the spread.
 Schematic view
 --------------
 
-The table below is from ``signoff sim signoff/onevane.toml sparam compression
---schematic --corner tt,slow_cold,fast_hot,slow_hot,fast_cold --samples 0``. It
-simulates the steering array from its schematic, which has no wiring at all, because
-the array's estimated wire loads left onevane.sp when the array was drawn. The emitter
-and sum nodes are tuned for the extracted capacitance (15.5 fF on each emitter net and
-about 19 fF on each sum net), so this view is off tune and is not the signed-off one.
-Its average gain at slow_hot, -4.43 dB, is below the specification's -4 dB.
+The table below is from ``signoff sim signoff/onevane.toml sparam --schematic --corner
+tt,slow_cold,fast_hot,slow_hot,fast_cold --samples 0``. It simulates the steering array
+from its schematic, which has no wiring at all, because the array's estimated wire loads
+left onevane.sp when the array was drawn. The emitter and sum nodes are tuned for the
+extracted capacitance, so this view is off tune and is not the signed-off one.
 
 .. list-table:: Schematic, array without wiring
    :header-rows: 1
@@ -329,55 +328,62 @@ Its average gain at slow_hot, -4.43 dB, is below the specification's -4 dB.
      - fast_cold
    * - RMS phase error at 60 GHz (deg)
      - at most 11.25
-     - 4.67
-     - 6.10
-     - 4.12
-     - 6.32
-     - 3.73
+     - 4.69
+     - 5.02
+     - 4.72
+     - 5.42
+     - 4.22
    * - RMS phase error at 57 GHz (deg)
      - at most 14
-     - 3.68
-     - 5.41
-     - 3.70
-     - 5.37
-     - 3.35
+     - 3.86
+     - 4.87
+     - 3.62
+     - 4.93
+     - 3.28
    * - RMS phase error at 64 GHz (deg)
      - at most 14
-     - 6.69
-     - 7.77
-     - 5.85
-     - 8.30
-     - 5.31
+     - 6.61
+     - 6.56
+     - 6.84
+     - 7.28
+     - 6.23
    * - RMS gain error at 60 GHz (dB)
      - at most 1.7
-     - 0.60
-     - 0.84
-     - 0.63
-     - 0.83
-     - 0.55
+     - 0.62
+     - 0.74
+     - 0.62
+     - 0.77
+     - 0.56
    * - Average gain at 60 GHz (dB)
      - at least -4
-     - -1.29
-     - -2.54
-     - -0.24
-     - -4.43
-     - 1.53
+     - 1.91
+     - 0.10
+     - 3.39
+     - -3.05
+     - 5.95
+   * - Average gain at 57 GHz (dB)
+     -
+     - 0.63
+     - -0.94
+     - 1.96
+     - -3.67
+     - 4.16
+   * - Average gain at 64 GHz (dB)
+     -
+     - 2.38
+     - 0.06
+     - 4.31
+     - -3.34
+     - 7.52
    * - I/Q phase, state 4 against state 0 (deg)
      -
-     - 99.3
-     - 101.8
-     - 95.0
-     - 103.2
-     - 94.4
-   * - Input P1dB, 45 degree state (dBm)
-     - at least -14
-     - -7.3
-     - -8.8
-     - -5.9
-     - -3.7
-     - -11.0
+     - 99.2
+     - 98.3
+     - 98.9
+     - 100.3
+     - 97.5
 
-The other benches were not run on this view for the datasheet.
+The compression bench and the other benches were not run on this view for the datasheet.
 
 Model
 -----
@@ -388,15 +394,18 @@ path as the resonated emitter node and one unit cell's common-base transfer, the
 through the pi section into the same node, the state's weights from the four state pins
 (above v_th, 0.6 V by default), the residual of dumped cells, the sum node, and the
 output stage as a transconductance into its output network. The input pair and the
-output stage each compress by a soft limiter, ``x / (1 + |x|^2p)^(1/2p)``. It is continuous
-in time and holds no event functions.
+output stage each compress by a soft limiter, ``x / (1 + |x|^2p)^(1/2p)``. A series
+branch in front of the input match and in front of the output tank stands for the routes
+and the RF MIMs' plate inductance, and the lags of the input pair and the output stage
+are second order. It is continuous in time and holds no event functions.
 
 The model bench fits every parameter at the corner from three block simulations (the
 input pair into held collectors, the steering array with the quarter-wave section and
 the base drivers, and the output stage with the sum-node load), never from the
 channel's 16 states. The parameters in the file are the fit at tt. The table below is
-from the same ``signoff run``, where the bench also simulates the transistor channel
-and compares the two.
+from ``make records`` on this design, which runs the model bench, where the bench also
+simulates the transistor channel and compares the two, and the compression bench at
+each corner.
 
 .. list-table:: Model against the transistors at 60 GHz
    :header-rows: 1
@@ -411,51 +420,51 @@ and compares the two.
      - fast_cold
    * - Worst state's phase difference (deg)
      - at most 3
-     - 1.23
-     - 1.28
-     - 1.02
-     - 1.50
+     - 0.80
+     - 0.66
+     - 0.87
      - 0.73
+     - 0.74
    * - RMS phase error, model (deg)
      -
      - 2.96
-     - 3.50
-     - 3.91
-     - 3.32
-     - 3.81
+     - 2.91
+     - 3.76
+     - 2.94
+     - 3.58
    * - RMS gain error, model (dB)
      -
+     - 0.42
      - 0.41
-     - 0.54
-     - 0.58
-     - 0.49
-     - 0.54
+     - 0.59
+     - 0.41
+     - 0.55
    * - Average gain, model (dB)
      -
-     - 2.23
-     - 0.88
-     - 3.18
-     - -1.42
-     - 4.99
+     - 3.34
+     - 1.01
+     - 5.26
+     - -2.20
+     - 8.24
    * - Input P1dB, 45 degree state, model (dBm)
      -
-     - -7.2
-     - -9.1
-     - -5.0
+     - -7.0
+     - -8.9
+     - -4.9
      - -3.4
-     - -11.0
+     - -10.9
    * - Input P1dB, 45 degree state, transistors (dBm)
      - at least -14
-     - -7.7
-     - -9.3
-     - -6.3
-     - -4.0
-     - -11.5
+     - -7.4
+     - -9.1
+     - -5.7
+     - -3.8
+     - -11.2
 
 The P1dB rows are from ``make records``, which fits the model at each corner through the
 same bench, runs it through an input power sweep of every state by transient and runs
 the transistors' compression bench beside it. The model's compression point lies 0.2 to
-1.3 dB above the transistors', so it reads optimistic for the 1 dB point, most at
+0.8 dB above the transistors', so it reads optimistic for the 1 dB point, most at
 fast_hot. Its RMS phase error over 50 to 70 GHz and its gain over the band at each corner
 are recorded in doc/records.rst, which lists no failure in that run.
 

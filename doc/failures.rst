@@ -366,9 +366,14 @@ After the passives were made real, some states lost their AC operating point at 
 corners (state 6 at fast_cold in one trial, state 12 at slow_hot in another), after
 minutes of gmin stepping, with 'the temperature limiting function received NaN' and
 singular matrices at the rail buffers' compensation nodes. A gmin of 1e-10 S in every
-sign-off run (100 pS across each junction, 0.3 nA at the highest reverse bias) settled
-the first case, and the self-heating devices of the input pair and the output stage now
-take selft = 0 with their own rise at tt, which settled the second. The thermal time
+sign-off run settled the first case, and the self-heating devices of the input pair and
+the output stage now take selft = 0 with their own rise at tt, which settled the second.
+The first clean-clone sign-off then lost mismatch sample 25 at state 8: its operating
+point, started from state 7's solution, fell through every stepping method into a
+transient operating point that had not finished after 25 minutes. With gmin at 1e-9 S
+(1 nA across a junction at 1 V) and 100 Gohm from every node to ground (25 pA at the
+supply), the same sample ran its 16 states in 43 s, and the sparam bench at the five
+corners moved by at most 0.05 dB and 0.01 degrees. The thermal time
 constant of these devices is about 5 ns, long against every RF run, and their rise moves
 by up to 6 K over the corners, which the fixed value leaves out.
 
