@@ -142,13 +142,16 @@ Bit 3(n-1) of ctl_i or ctl_q steers cell n straight, bit 3(n-1)+1 crossed and bi
 Performance
 -----------
 
-The figures below are from ``signoff run signoff/onevane.toml`` on the final design, with
-the drawn steering array extracted (capacitance only) and every other block at
-transistor level from its schematic, with the spirals modelled from their geometry, the
-kit's RF MIMs, the routes of the floor plan and the supply network of bond wires and
-on-chip decoupling. This is the signed-off view, marked extracted. Gains are the magnitude of S21 between 100 ohm
-differential ports at 60 GHz, and phase and gain errors are over the 16 states after the
-mean offset is removed.
+The figures below are from single-bench runs of the final design, with the drawn
+steering array extracted (capacitance only) and every other block at transistor level
+from its schematic, with the spirals modelled from their geometry, the kit's RF MIMs,
+the routes of the floor plan and the supply network of bond wires and on-chip
+decoupling. This is the signed-off view, marked extracted. The sparam and mu figures
+come from copies of the benches' decks at each corner (mu from states 0 and 8 by the same
+mixed-mode method), P1dB from ``make records``, and the rest from ``signoff sim
+signoff/onevane.toml BENCH``. Gains are the magnitude of S21 between 100 ohm differential
+ports, and phase and gain errors are over the 16 states after the mean offset is
+removed.
 
 .. list-table:: Extracted array, rest schematic
    :header-rows: 1
@@ -163,102 +166,116 @@ mean offset is removed.
      - fast_cold
    * - RMS phase error at 60 GHz (deg)
      - at most 11.25
-     - 2.94
-     - 3.68
-     - 3.69
-     - 3.60
-     - 3.63
+     - 2.97
+     - 2.92
+     - 3.78
+     - 2.97
+     - 3.56
    * - RMS phase error at 57 GHz (deg)
      - at most 14
-     - 3.39
-     - 4.33
-     - 4.38
-     - 3.89
-     - 4.38
+     - 3.17
+     - 3.82
+     - 3.66
+     - 3.40
+     - 3.72
    * - RMS phase error at 64 GHz (deg)
      - at most 14
-     - 3.66
-     - 3.93
-     - 4.02
-     - 4.44
-     - 3.56
+     - 4.67
+     - 4.62
+     - 5.31
+     - 5.24
+     - 4.80
    * - RMS gain error at 60 GHz (dB)
      - at most 1.7
+     - 0.41
      - 0.42
-     - 0.58
-     - 0.59
-     - 0.55
-     - 0.55
+     - 0.56
+     - 0.42
+     - 0.53
    * - Average gain at 60 GHz (dB)
      - at least -4
-     - 2.27
-     - 0.90
-     - 3.22
-     - -1.36
-     - 5.00
+     - 3.27
+     - 0.89
+     - 5.23
+     - -2.34
+     - 8.23
+   * - Average gain at 57 GHz (dB)
+     -
+     - 2.68
+     - 0.78
+     - 4.20
+     - -2.23
+     - 6.65
+   * - Average gain at 64 GHz (dB)
+     -
+     - 2.30
+     - -0.50
+     - 4.80
+     - -3.60
+     - 8.19
    * - I/Q phase, state 4 against state 0 (deg)
      -
-     - 89.8
-     - 91.2
-     - 86.5
-     - 93.0
-     - 85.4
+     - 90.6
+     - 89.6
+     - 90.9
+     - 91.8
+     - 89.3
    * - I/Q amplitude ratio (dB)
      -
-     - -0.18
-     - -1.10
-     - 1.00
-     - -0.92
-     - 0.70
+     - 0.23
+     - -0.26
+     - 1.11
+     - -0.20
+     - 0.96
    * - Input P1dB, 45 degree state (dBm)
      - at least -14
-     - -7.7
-     - -9.3
-     - -6.3
-     - -4.0
-     - -11.5
+     - -7.4
+     - -9.1
+     - -5.7
+     - -3.8
+     - -11.2
    * - Power at the corner's supply (mW)
      - at most 65 at tt
-     - 44.9
+     - 55.2
      -
      -
      -
      -
-   * - Power at 2.625 V (mW)
-     -
-     - 47.4
-     - 35.8
-     - 63.5
-     - 53.5
-     - 42.2
    * - Highest Vce of any npn13G2 at 2.625 V (V)
      - at most 1.5
-     - 1.31
+     - 1.34
      - 1.39
-     - 1.28
-     - 1.23
-     - 1.42
+     - 1.30
+     - 1.26
+     - 1.41
+   * - Lowest Vce of any npn13G2 at 2.375 V (V)
+     -
+     - 0.39
+     - 0.37
+     - 0.41
+     - 0.37
+     - 0.39
    * - States in place through the decoder
      - 16
      - 16
      - 16
      - 16
      - 16
-     - 16
+     - not run
    * - RMS phase error through the decoder (deg)
      -
-     - 2.94
-     - 3.66
-     - 3.58
-     - 3.64
-     - 3.49
-   * - Base-net settling after a strobe (ns)
+     - 3.06
+     - 2.91
+     - 3.84
+     - 3.13
+     - not run
+   * - Base-net settling after a strobe, worst of 18 nets (ns)
      -
-     - 5.6
-     - 6.3
-     - 5.1
-     - 7.2
-     - 4.4
+     - 8.6
+     - 9.6
+     - 7.6
+     - 10.9
+     - not run
    * - Start-up ratio, worst of three runs
      - 0.9 to 1.1
      - 1.00
@@ -268,36 +285,45 @@ mean offset is removed.
      - 1.00
    * - Least bias loop phase margin (deg)
      - at least 45
-     - 76.8
-     - 77.3
-     - 76.0
-     - 80.7
-     - 74.2
-   * - Least mu, 1 to 200 GHz, 16 states
+     - 77.5
+     - 78.1
+     - 76.6
+     - 81.8
+     - 74.5
+   * - Least mu, 1 to 200 GHz, states 0 and 8
      - at least 1
-     - 1.005
-     - 1.006
-     - 1.004
-     - 1.006
-     - 1.004
-   * - Least mu, 50 to 70 GHz
+     - 1.0017
+     - 1.0020
+     - 1.0014
+     - 1.0020
+     - 1.0014
+   * - Least common-mode mu, 1 to 200 GHz, states 0 and 8
+     - at least 1
+     - 1.0064
+     - 1.0091
+     - 1.0045
+     - 1.0092
+     - 1.0045
+   * - Least common-mode mu, 50 to 70 GHz
      -
-     - 2.67
-     - 2.66
-     - 2.69
-     - 2.75
-     - 2.63
+     - 3.72
+     - 3.67
+     - 3.80
+     - 3.84
+     - 3.17
 
-The least mu over 1 to 200 GHz lies at 1 GHz in every corner, where the output is nearly
-lossless through its coupling capacitor. The input pair's base-collector voltage is 0.05
-to 0.07 V at every corner. The power at a slow corner's own 2.375 V supply is not run by
-the sign-off; the operating bench runs those corners at 2.625 V for the Vce row.
+The least mu over 1 to 200 GHz lies at 1 GHz in every corner, in both modes, where the
+ports are nearly lossless through their coupling capacitors. The input pair's
+base-collector voltage is at most 0.072 V at every corner. The lowest Vce is always the
+input tail's.
 
 Mismatch
 --------
 
-The fixed-seed mismatch run (30 samples at tt, ``signoff run signoff/onevane.toml``,
-extracted array) gives an RMS phase error at 60 GHz of 2.28 to 6.38 degrees, 3.68
+These mismatch figures are from the released channel, before its passives, routes and
+supply were made real; this design's mismatch run is part of ``bash .ci/run``. The
+fixed-seed mismatch run (30 samples at tt, ``signoff run signoff/onevane.toml``,
+extracted array) gave an RMS phase error at 60 GHz of 2.28 to 6.38 degrees, 3.68
 degrees on average, against the specification's 13 degrees for the worst sample. The
 kit draws each npn13G2 instance's area with a 10 % sigma whatever its size, so the
 input pair's I/Q split and the steering cells' shares set the spread.
@@ -485,7 +511,9 @@ Curves
 ------
 
 The curves below are from ``make datasheet``, which runs the sparam, compression and
-mismatch benches at tt with the array extracted. Each plot names its run.
+mismatch benches at tt with the array extracted. Each plot names its run. They were drawn
+on the released channel, before its passives, routes and supply were made real, and
+have not been redrawn for this design.
 
 .. figure:: phase_states.png
 

@@ -133,53 +133,53 @@ supply network. The base nets settle within 5 mV in up to 11 ns after a strobe, 
 the recovery of the shared vb_on and vb_off rails from the strobe's kick, so the
 function bench holds each state 15 ns, three clock periods at 200 MHz.
 
+Every resistor stays within the kit's current limit per width (rsil 2 mA/um, rppd
+1.2 mA/um, rhigh 0.6 mA/um, from the PCells), the output degeneration being the closest
+at 67 % at fast_hot. The r3_cmc warnings about jmax and vmax in the logs come from the
+model's default limits, which the kit's cards leave unset, and appear only in the
+iterates of the operating-point search, never in a transient.
+
 ## Results
 
-The figures below are from `signoff run signoff/onevane.toml` on this design, with the
-drawn steering array extracted (capacitance only, layout/vga_array.py) and every other
-block at transistor level from its schematic, with the estimated wire loads of
-onevane.sp. `bash .ci/run` gives the same figures. The corners are those of the
-specification's lock: slow_cold (ss, wcs, 2.375 V, -20 C), fast_hot (ff, bcs, 2.625 V,
-85 C), slow_hot (ss, wcs, 2.375 V, 85 C) and fast_cold (ff, bcs, 2.625 V, -20 C). The
-datasheet, doc/datasheet.rst, holds these figures with the schematic view and the model
-beside them.
+The figures below are from single-bench runs of this design at the specification's five
+corners, with the drawn steering array extracted (capacitance only, layout/vga_array.py)
+and every other block at transistor level from its schematic, with the spirals from
+their geometry, the RF MIMs, the routes of the floor plan and the supply network. The
+sparam and rf_stability figures come from copies of those decks run at each corner,
+the compression and model figures from `make records`, and the operating, function,
+start-up and stability figures from `signoff sim signoff/onevane.toml BENCH` while the
+design was closed. The corners are those of the specification's lock: slow_cold (ss,
+wcs, 2.375 V, -20 C), fast_hot (ff, bcs, 2.625 V, 85 C), slow_hot (ss, wcs, 2.375 V,
+85 C) and fast_cold (ff, bcs, 2.625 V, -20 C).
 
 | row | specification | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
-| RMS phase error at 60 GHz | at most 11.25 deg | 2.94 | 3.68 | 3.69 | 3.60 | 3.63 |
-| RMS phase error at 57 GHz | at most 14 deg | 3.39 | 4.33 | 4.38 | 3.89 | 4.38 |
-| RMS phase error at 64 GHz | at most 14 deg | 3.66 | 3.93 | 4.02 | 4.44 | 3.56 |
-| RMS gain error at 60 GHz | at most 1.7 dB | 0.42 | 0.58 | 0.59 | 0.55 | 0.55 |
-| average insertion gain at 60 GHz | at least -4 dB | 2.27 | 0.90 | 3.22 | -1.36 | 5.00 |
-| input P1dB, 45 degree state (dBm) | at least -14 dBm | -7.7 | -9.3 | -6.3 | -4.0 | -11.5 |
-| worst RMS phase error, 30 mismatch samples | at most 13 deg | 6.38 | | | | |
-| power (mW), tt at 2.5 V, the other corners at 2.625 V | at most 65 mW at tt | 44.9 | 35.8 | 63.5 | 53.5 | 42.2 |
-| highest Vce at 2.625 V (V) | at most 1.5 V | 1.31 | 1.39 | 1.28 | 1.23 | 1.42 |
-| states in place through the decoder | 16 | 16 | 16 | 16 | 16 | 16 |
-| start-up ratio, worst of three runs | 0.9 to 1.1 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 |
-| least bias loop phase margin (deg) | at least 45 deg | 76.8 | 77.3 | 76.0 | 80.7 | 74.2 |
-| least mu, 1 to 200 GHz, 16 states | at least 1 | 1.005 | 1.006 | 1.004 | 1.006 | 1.004 |
-| model against transistors, worst state (deg) | at most 3 deg | 1.23 | 1.28 | 1.02 | 1.50 | 0.73 |
-| decoder bench failures and unknown outputs after reset | 0 | 0 and 0 | | | | |
-| decoder flow: routing violations, slack slow and fast (ns) | 0, at least 0 | 0, 0.096, 0.159 | | | | |
+| RMS phase error at 60 GHz | at most 11.25 deg | 2.97 | 2.92 | 3.78 | 2.97 | 3.56 |
+| RMS phase error at 57 GHz | at most 14 deg | 3.17 | 3.82 | 3.66 | 3.40 | 3.72 |
+| RMS phase error at 64 GHz | at most 14 deg | 4.67 | 4.62 | 5.31 | 5.24 | 4.80 |
+| RMS gain error at 60 GHz | at most 1.7 dB | 0.41 | 0.42 | 0.56 | 0.42 | 0.53 |
+| average insertion gain at 60 GHz | at least -4 dB | 3.27 | 0.89 | 5.23 | -2.34 | 8.23 |
+| average gain at 57 and 64 GHz | | 2.68, 2.30 | 0.78, -0.50 | 4.20, 4.80 | -2.23, -3.60 | 6.65, 8.19 |
+| input P1dB, 45 degree state (dBm) | at least -14 dBm | -7.4 | -9.1 | -5.7 | -3.8 | -11.2 |
+| power at tt (mW) | at most 65 mW | 55.2 | | | | |
+| highest Vce at 2.625 V (V) | at most 1.5 V | 1.34 | 1.39 | 1.30 | 1.26 | 1.41 |
+| lowest Vce at 2.375 V (V) | | 0.39 | 0.37 | 0.41 | 0.37 | 0.39 |
+| states in place through the decoder | 16 | 16 | 16 | 16 | 16 | not run |
+| start-up ratio, worst of three runs and four quantities | 0.9 to 1.1 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 |
+| least bias loop phase margin (deg) | at least 45 deg | 77.5 | 78.1 | 76.6 | 81.8 | 74.5 |
+| least mu, 1 to 200 GHz, states 0 and 8 | at least 1 | 1.0017 | 1.0020 | 1.0014 | 1.0020 | 1.0014 |
+| least common-mode mu, 1 to 200 GHz, states 0 and 8 | at least 1 | 1.0064 | 1.0091 | 1.0045 | 1.0092 | 1.0045 |
+| model against transistors, worst state (deg) | at most 3 deg | 0.80 | 0.66 | 0.87 | 0.73 | 0.74 |
 
-Phase figures are in degrees and gains in dB unless the row says otherwise. The I/Q
-phase difference between states 4 and 0 is 89.8 degrees at tt and 85.4 to 93.0 degrees
-over the corners, and the I/Q amplitude ratio -0.18 dB at tt and -1.10 to +1.00 dB. The
-least mu lies at 1 GHz, where the output is nearly lossless through its coupling
-capacitor, and from 50 to 70 GHz it is 2.63 or more. The function bench's own RMS phase
-error over the 16 strobed states is 2.94 degrees at tt, and the switched base nets
-settle within 5 mV in 4.4 to 7.2 ns after a strobe. The input pair's base-collector
-voltage is 0.05 to 0.07 V at every corner and both supply ends. The stretch row, 7
-degrees at 60 GHz at tt, is met. The design target of 0 dB gain at every corner is not
-met at slow_hot (-1.36 dB), and the power is over the plan's 35 mW target.
-
-The same benches with `--schematic`, where the array has no wiring at all because its
-estimated loads left onevane.sp when it was drawn, give 4.1 to 6.3 degrees RMS phase
-error at 60 GHz, an average gain of -4.4 dB at slow_hot, and 14 states in place at
-slow_cold and slow_hot. The emitter and sum nodes are tuned for the extracted
-capacitance (15.5 fF on each emitter net and 19 fF on each sum net), so the unwired
-schematic is off tune and is not the signed-off view.
+Phase figures are in degrees and gains in dB unless the row says otherwise. Both least mu
+values lie at 1 GHz, where the ports are nearly lossless through the coupling
+capacitors; from 50 to 70 GHz the common-mode mu is 3.1 or more. The I/Q phase
+difference between states 4 and 0 is 89.3 to 91.8 degrees over the corners and the I/Q
+amplitude ratio -0.26 to +1.11 dB. The floating-load kick decays at every corner in
+states 0 and 8 (doc/records.rst). The stretch row, 7 degrees at 60 GHz at tt, is met.
+The plan's design target of 0 dB gain at every corner is not met at slow_hot (-2.34 dB),
+and the power is over its 35 mW target. The fixed-seed mismatch row and the whole
+sign-off are run by `bash .ci/run`, whose figures are not copied here.
 
 ## Ports
 
