@@ -371,9 +371,11 @@ the output stage now take selft = 0 with their own rise at tt, which settled the
 The first clean-clone sign-off then lost mismatch sample 25 at state 8: its operating
 point, started from state 7's solution, fell through every stepping method into a
 transient operating point that had not finished after 25 minutes. With gmin at 1e-9 S
-(1 nA across a junction at 1 V) and 100 Gohm from every node to ground (25 pA at the
-supply), the same sample ran its 16 states in 43 s, and the sparam bench at the five
-corners moved by at most 0.05 dB and 0.01 degrees. The thermal time
+and 100 Gohm from every node to ground the same sample ran its 16 states in 43 s, but a
+whole sign-off with those options lost the operating point in 15 of the 30 mismatch
+samples and in the stability bench at fast_cold, which had converged with 1e-10 S. The
+sign-off keeps 1e-10 S, and the mismatch row stays open until every state of every
+sample has a robust start. The cause was not traced. The thermal time
 constant of these devices is about 5 ns, long against every RF run, and their rise moves
 by up to 6 K over the corners, which the fixed value leaves out.
 
