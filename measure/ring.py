@@ -1,12 +1,12 @@
 import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from measure import spicedata
+from measure.post import run_folder
 from measure.spicedata import MeasureError
 
 BAND = (20e9, 150e9)
@@ -124,14 +124,7 @@ def main(argv=None):
     parser.add_argument("--window", type=positive, default=100e-12, help="length of each window (s)")
     options = parser.parse_args(argv)
     try:
-        directory = options.dir
-        if directory is None:
-            if not os.environ.get("SIGNOFF_DIR"):
-                raise MeasureError("no --dir given and SIGNOFF_DIR is not set")
-            directory = Path(os.environ["SIGNOFF_DIR"])
-        if not directory.is_dir():
-            raise MeasureError(f"{directory}: no such folder")
-        figures = kick(directory, options.states, options.start, options.delay, options.window)
+        figures = kick(run_folder(options.dir), options.states, options.start, options.delay, options.window)
         for name, value in figures.items():
             if not math.isfinite(value):
                 raise MeasureError(f"{name} came out as {value}")
