@@ -33,6 +33,7 @@ save v(sp) v(sn) v(out_p) v(out_n)
 * levels then 2 db steps through the compression of every corner, which lies from -12 to
 * -3 dbm
 compose below values 24 21 14 12 10 8 6 4 2
+let gain = vector(length(below))*0
 let step = 0
 while step < length(below)
   let pin_dbm = -below[$&step]
@@ -43,8 +44,26 @@ while step < length(below)
   let vsrc = v(sp) - v(sn)
   let vout = v(out_p) - v(out_n)
   wrdata tone_{$&step}.txt vsrc vout
-  destroy
+
+  * the levels above the 1 db point add nothing, so the sweep stops at the first level whose
+  * gain lies 1.1 db under the mean of the two small-signal levels. the gain here is a rough
+  * one, from a 1 ps grid over the last 250 ps (15 periods of the tone at freq); the post step
+  * finds the 1 db point from the files, and fails if no level reaches it.
+  linearize vsrc vout
+  let last = length(time) - 2
+  let first = last - 249
+  let wt = 2 * pi * 60e9 * time[$&first, $&last]
+  let ys = vsrc[$&first, $&last]
+  let yo = vout[$&first, $&last]
+  let as = sqrt(mean(ys * sin(wt))^2 + mean(ys * cos(wt))^2)
+  let ao = sqrt(mean(yo * sin(wt))^2 + mean(yo * cos(wt))^2)
+  let gain[$&step] = db(ao / as)
+  destroy all
   setplot const
+  let compressed = (step gt 1) * ((gain[0] + gain[1]) / 2 - gain[$&step] - 1.1)
+  if compressed > 0
+    break
+  end
   let step = step + 1
 end
 .endc

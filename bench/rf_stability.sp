@@ -20,7 +20,7 @@ xdut in_p in_n out_p out_n vcc vdd_dig 0
 .param word_i=0 word_q=0
 .include $ROOT/bench/controls.sp
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 noopiter
 .control
 set num_threads=1
 set wr_singlescale

@@ -56,10 +56,12 @@ set vdd_final = "$&supply_final"
 * supply from 0 V in 1 us
 * a 2 ns step keeps the solver from stepping over the tails' turn-on near 0.65 us, where
 * a 10 ns step collapsed to 1e-20 s at fast_hot and at ff with slow HBTs at 85 c
+* every rail is within 0.1 % of its end value 1.7 us after the ramp starts at the five
+* corners, so 5 us leaves it three times over
 alterparam held=0
 reset
 alter @vsup[pwl] = [ 0 0 1u $vdd_final ]
-tran 2n 20u uic
+tran 2n 5u uic
 let vr = v(xdut.xbias.ptat_top)
 let drop_on = v(vcc) - v(xdut.vb_on)
 let drop_off = v(vcc) - v(xdut.vb_off)
@@ -81,10 +83,11 @@ let drop_in = v(vcc) - v(xdut.vb_in)
 wrdata startup_slow_ramp.txt vr drop_on drop_off drop_in
 
 * supply up in 1 us, core held at zero current until 5 us
+* every rail is within 0.1 % of its end value 1.1 us after the release at the five corners
 alterparam held=1
 reset
 alter @vsup[pwl] = [ 0 0 1u $vdd_final ]
-tran 2n 25u uic
+tran 2n 10u uic
 let vr = v(xdut.xbias.ptat_top)
 let drop_on = v(vcc) - v(xdut.vb_on)
 let drop_off = v(vcc) - v(xdut.vb_off)

@@ -374,8 +374,7 @@ transient operating point that had not finished after 25 minutes. With gmin at 1
 and 100 Gohm from every node to ground the same sample ran its 16 states in 43 s, but a
 whole sign-off with those options lost the operating point in 15 of the 30 mismatch
 samples and in the stability bench at fast_cold, which had converged with 1e-10 S. The
-sign-off keeps 1e-10 S, and the mismatch row stays open until every state of every
-sample has a robust start. The cause was not traced. The thermal time
+sign-off keeps 1e-10 S. The cause was found later (next entry). The thermal time
 constant of these devices is about 5 ns, long against every RF run, and their rise moves
 by up to 6 K over the corners, which the fixed value leaves out.
 
@@ -403,3 +402,71 @@ The compression bench switched on its full tone at time zero and fitted 150 to 3
 later, while the coupling capacitors and the base bias settle in 0.7 to 1.3 ns. The tone
 now rises over a 1 ns raised-cosine ramp, each level runs 3.25 ns and the fit takes the
 last 250 ps. At 1 ps steps with trapezoidal integration a level costs about 20 s.
+
+Operating points behind a failed plain Newton start
+---------------------------------------------------
+
+Every state of the S-parameter deck first ran plain Newton from the simulator's junction
+guess, which never converged with the 18 base drivers' level shifters and the bias loops
+in the circuit; the gmin stepping that followed started from the iterate that Newton had
+left, and at some states and mismatch draws fell through to source stepping or the
+transient operating point, 2 to 16 minutes a run. A run of the 16 operating points alone
+at tt took 94 s that way (eight states by dynamic gmin stepping, six by true gmin
+stepping, one by source stepping, one by the transient operating point). With the
+simulator's noopiter option the stepping starts from the guess itself: the same 16 took
+22 to 34 s at each of the five corners, every one by dynamic gmin stepping, and the 30
+mismatch samples ran in 26 to 54 s each. The decks that judge only operating points and
+AC (sparam, rf_stability, stability and the model's array deck) take the option. A
+transient's first point is not found that way: with the option in every run, the
+start-up bench and the model's output deck stopped at their initial time point, so the
+transient decks keep plain Newton first.
+
+Node set of the model's output deck
+-----------------------------------
+
+The model's output-stage deck carried a node set from before the self-heating devices
+took a fixed rise, with the tail, emitter and base levels of the first output stage.
+After the retune it pointed the operating point away from the solution: every one of
+its 18 operating points fell to a failed transient operating point at tt, the bench gave
+no value and the planted wiring fault could catch nothing. The node set was removed; the
+deck now starts from the simulator's guess with stepping first, at every corner.
+
+Factoring time at the cold corners
+----------------------------------
+
+The compression bench took 520 to 840 s at slow_cold against 340 to 600 s at tt, and
+its matrix factoring took six times as long for the same iterations. At -20 C some
+pivots fall under the sparse solver's absolute pivot threshold of 1e-13, and it then
+orders the matrix again. With pivtol = 1e-20 in every sign-off run the factoring took
+0.67 s instead of 5.0 s in a 0.6 ns trial at slow_cold, and the waveforms agreed within
+0.2 pV.
+
+Repeated time points in the function record
+-------------------------------------------
+
+The function bench's post step failed at tt in one sign-off with "time does not rise":
+the simulator had written the same time point six times while it settled the decoder's
+events at 182.266 ns. The base-settling check now takes the last sample of each repeated
+time point and fails only where time falls; a test feeds it a record with repeats.
+
+Start-up runs longer than their settling
+----------------------------------------
+
+The fast-ramp and held start-up runs ran 20 and 25 us at a 2 ns step, while every rail
+is within 0.1 % of its end value 1.7 us after the ramp starts and 1.1 us after the
+release at the five corners. They now run 5 and 10 us, which took the bench from 170 to
+300 s a corner to about 135 s with eight runs at once, as before, and the planted dead start-up still
+reads 9.5e-6 to 1.5e-5 in the held run. A pacer with corners every 2 ns through the ramp
+was tried first and made it slower: the simulator cuts its step after every corner.
+
+Compression levels past the 1 dB point
+--------------------------------------
+
+The compression bench ran all nine drive levels at every corner, though the 1 dB point
+lies at -11.2 dBm at fast_cold, and the levels above it, whose strong harmonics take the
+most time points, only fed a curve that the post step does not read past its first
+crossing. The sweep now stops at the first level whose gain, estimated in the deck, lies
+1.1 dB under the small-signal gain; the post step still finds the 1 dB point from the
+files and fails if no level reaches it. fast_cold runs five levels, slow_cold six, tt
+seven, fast_hot eight and slow_hot all nine, and the five P1dB figures did not move.
+A test runs the deck's sweep on a tanh limiter whose compression is known.

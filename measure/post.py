@@ -198,8 +198,13 @@ def function(directory, options):
     path = directory / "settle.txt"
     settle = spicedata.read(path, ("time", *bases))
     time = settle["time"]
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError(f"{path}: time does not rise")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time falls")
+    # the decoder's events repeat a time point while the simulator settles them; the last
+    # sample of each repeat is the settled one
+    last = np.append(np.diff(time) > 0, True)
+    time = time[last]
+    settle = {name: values[last] for name, values in settle.items()}
     slowest, where = 0.0, None
     for state in range(options.states):
         strobe = options.t0 + state * options.hold

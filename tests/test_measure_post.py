@@ -433,3 +433,22 @@ def test_module_without_folder_fails(tmp_path):
     result = subprocess.run([sys.executable, "-m", "measure.post", "startup", "--dir", str(tmp_path / "absent")], cwd=ROOT, env=environment, capture_output=True, text=True)
     assert result.returncode != 0
     assert "no such folder" in result.stderr
+
+
+def test_function_repeated_time_points(capsys, tmp_path):
+    # the simulator repeats a time point while it settles the decoder's events: the record
+    # with repeats, first holding a stale value, reads as without them
+    function_files(tmp_path, FOUR_POINT_TWO)
+    _, clean, _ = run(capsys, "function", tmp_path, *TIMING)
+    lines = (tmp_path / "settle.txt").read_text().splitlines()
+    index = next(number for number, line in enumerate(lines[1:], start=1) if float(line.split()[0]) > 5.5e-9)
+    stale = " ".join([lines[index].split()[0]] + ["9.9"] * len(BASES))
+    (tmp_path / "settle.txt").write_text("\n".join(lines[:index] + [stale, stale] + lines[index:]) + "\n")
+    code, figures, _ = run(capsys, "function", tmp_path, *TIMING)
+    assert code == 0
+    assert figures == clean
+
+    # time that falls is a garbled record
+    lines[index], lines[index + 1] = lines[index + 1], lines[index]
+    (tmp_path / "settle.txt").write_text("\n".join(lines) + "\n")
+    fails(capsys, "function", tmp_path, "settle.txt: time falls", *TIMING)

@@ -30,12 +30,8 @@ rln out_n ln 50
 vlp lp 0 dc 0 ac 0
 vln ln 0 dc 0 ac 0
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 noopiter
 
-* the stage's self-heating pair lost its operating point at fast_hot from a zero start
-.nodeset v(xout.tail)={vdd - 1.25} v(xout.e_p)={vdd - 1.24} v(xout.e_n)={vdd - 1.24}
-+ v(xout.g_p)={vdd - 0.37} v(xout.g_n)={vdd - 0.37} v(xout.o_p)={vdd} v(xout.o_n)={vdd}
-+ v(vb_on)={vdd - 0.36} v(vb_tail)=0.9
 .control
 set num_threads=1
 set wr_singlescale

@@ -96,7 +96,7 @@ vs_n sum_n 0 dc {vdd} ac 0
 .param word_i=0 word_q=0
 .include $ROOT/bench/controls.sp
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 noopiter
 .control
 set num_threads=1
 set wr_singlescale
