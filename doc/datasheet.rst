@@ -142,16 +142,15 @@ Bit 3(n-1) of ctl_i or ctl_q steers cell n straight, bit 3(n-1)+1 crossed and bi
 Performance
 -----------
 
-The figures below are from single-bench runs of the final design, with the drawn
-steering array extracted (capacitance only) and every other block at transistor level
-from its schematic, with the spirals modelled from their geometry, the kit's RF MIMs,
-the routes of the floor plan and the supply network of bond wires and on-chip
-decoupling. This is the signed-off view, marked extracted. The sparam and mu figures
-come from copies of the benches' decks at each corner (mu from states 0 and 8 by the same
-mixed-mode method), P1dB from ``make records``, and the rest from ``signoff sim
-signoff/onevane.toml BENCH``. Gains are the magnitude of S21 between 100 ohm differential
-ports, and phase and gain errors are over the 16 states after the mean offset is
-removed.
+The figures below are from one ``signoff run signoff/onevane.toml`` of the final design
+(SIGNOFF PASS), with the drawn steering array extracted (capacitance only) and every
+other block at transistor level from its schematic, with the spirals modelled from their
+geometry, the kit's RF MIMs, the routes of the floor plan and the supply network of bond
+wires and on-chip decoupling. This is the signed-off view, marked extracted. The lowest
+Vce at 2.375 V is from ``signoff sim signoff/onevane.toml operating --at vdd=2.375`` at
+the five corners, on the same circuit. Gains are the magnitude of S21 between 100 ohm
+differential ports, and phase and gain errors are over the 16 states after the mean
+offset is removed.
 
 .. list-table:: Extracted array, rest schematic
    :header-rows: 1
@@ -184,7 +183,7 @@ removed.
      - 4.62
      - 5.31
      - 5.24
-     - 4.80
+     - 4.79
    * - RMS gain error at 60 GHz (dB)
      - at most 1.7
      - 0.41
@@ -194,32 +193,32 @@ removed.
      - 0.53
    * - Average gain at 60 GHz (dB)
      - at least -4
-     - 3.27
-     - 0.89
-     - 5.23
-     - -2.34
-     - 8.23
+     - 3.28
+     - 0.90
+     - 5.28
+     - -2.33
+     - 8.28
    * - Average gain at 57 GHz (dB)
      -
-     - 2.68
+     - 2.71
      - 0.78
-     - 4.20
-     - -2.23
-     - 6.65
+     - 4.28
+     - -2.22
+     - 6.73
    * - Average gain at 64 GHz (dB)
      -
-     - 2.30
+     - 2.31
      - -0.50
-     - 4.80
-     - -3.60
-     - 8.19
+     - 4.82
+     - -3.59
+     - 8.21
    * - I/Q phase, state 4 against state 0 (deg)
      -
      - 90.6
      - 89.6
      - 90.9
      - 91.8
-     - 89.3
+     - 89.2
    * - I/Q amplitude ratio (dB)
      -
      - 0.23
@@ -261,21 +260,21 @@ removed.
      - 16
      - 16
      - 16
-     - not run
+     - 16
    * - RMS phase error through the decoder (deg)
      -
-     - 3.06
+     - 3.05
      - 2.91
      - 3.84
      - 3.13
-     - not run
+     - 3.58
    * - Base-net settling after a strobe, worst of 18 nets (ns)
      -
      - 8.6
      - 9.6
      - 7.6
      - 10.9
-     - not run
+     - 6.6
    * - Start-up ratio, worst of three runs
      - 0.9 to 1.1
      - 1.00
@@ -289,15 +288,15 @@ removed.
      - 78.1
      - 76.6
      - 81.8
-     - 74.5
-   * - Least mu, 1 to 200 GHz, states 0 and 8
+     - 74.4
+   * - Least mu, 1 to 200 GHz, 16 states
      - at least 1
      - 1.0017
      - 1.0020
      - 1.0014
      - 1.0020
      - 1.0014
-   * - Least common-mode mu, 1 to 200 GHz, states 0 and 8
+   * - Least common-mode mu, 1 to 200 GHz, 16 states
      - at least 1
      - 1.0064
      - 1.0091
@@ -306,11 +305,11 @@ removed.
      - 1.0045
    * - Least common-mode mu, 50 to 70 GHz
      -
-     - 3.72
-     - 3.67
-     - 3.80
-     - 3.84
-     - 3.17
+     - 3.64
+     - 3.58
+     - 3.74
+     - 3.74
+     - 3.14
 
 The least mu over 1 to 200 GHz lies at 1 GHz in every corner, in both modes, where the
 ports are nearly lossless through their coupling capacitors. The input pair's
@@ -320,11 +319,11 @@ input tail's.
 Mismatch
 --------
 
-These mismatch figures are from the released channel, before its passives, routes and
-supply were made real; this design's mismatch run is part of ``bash .ci/run``. The
-fixed-seed mismatch run (30 samples at tt, ``signoff run signoff/onevane.toml``,
-extracted array) gave an RMS phase error at 60 GHz of 2.28 to 6.38 degrees, 3.68
-degrees on average, against the specification's 13 degrees for the worst sample. The
+The fixed-seed mismatch run (30 samples at tt, in the same ``signoff run
+signoff/onevane.toml``, extracted array) gave an RMS phase error at 60 GHz of 2.84 to
+7.84 degrees, 3.96 degrees on average, against the specification's 13 degrees for the
+worst sample. The released channel, before its passives, routes and supply were made
+real, gave 2.28 to 6.38 degrees; the plot below is of that run and was not redrawn. The
 kit draws each npn13G2 instance's area with a 10 % sigma whatever its size, so the
 input pair's I/Q split and the steering cells' shares set the spread.
 

@@ -141,45 +141,45 @@ iterates of the operating-point search, never in a transient.
 
 ## Results
 
-The figures below are from single-bench runs of this design at the specification's five
-corners, with the drawn steering array extracted (capacitance only, layout/vga_array.py)
-and every other block at transistor level from its schematic, with the spirals from
-their geometry, the RF MIMs, the routes of the floor plan and the supply network. The
-sparam and rf_stability figures come from copies of those decks run at each corner,
-the compression and model figures from `make records`, and the operating, function,
-start-up and stability figures from `signoff sim signoff/onevane.toml BENCH` while the
-design was closed. The corners are those of the specification's lock: slow_cold (ss,
-wcs, 2.375 V, -20 C), fast_hot (ff, bcs, 2.625 V, 85 C), slow_hot (ss, wcs, 2.375 V,
-85 C) and fast_cold (ff, bcs, 2.625 V, -20 C).
+The figures below are from one `signoff run signoff/onevane.toml` of this design
+(SIGNOFF PASS) at the specification's five corners, with the drawn steering array
+extracted (capacitance only, layout/vga_array.py) and every other block at transistor
+level from its schematic, with the spirals from their geometry, the RF MIMs, the routes
+of the floor plan and the supply network. The lowest Vce at 2.375 V is from
+`signoff sim signoff/onevane.toml operating --at vdd=2.375` at the five corners. The
+corners are those of the specification's lock: slow_cold (ss, wcs, 2.375 V, -20 C),
+fast_hot (ff, bcs, 2.625 V, 85 C), slow_hot (ss, wcs, 2.375 V, 85 C) and fast_cold
+(ff, bcs, 2.625 V, -20 C).
 
 | row | specification | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
 | RMS phase error at 60 GHz | at most 11.25 deg | 2.97 | 2.92 | 3.78 | 2.97 | 3.56 |
 | RMS phase error at 57 GHz | at most 14 deg | 3.17 | 3.82 | 3.66 | 3.40 | 3.72 |
-| RMS phase error at 64 GHz | at most 14 deg | 4.67 | 4.62 | 5.31 | 5.24 | 4.80 |
+| RMS phase error at 64 GHz | at most 14 deg | 4.67 | 4.62 | 5.31 | 5.24 | 4.79 |
 | RMS gain error at 60 GHz | at most 1.7 dB | 0.41 | 0.42 | 0.56 | 0.42 | 0.53 |
-| average insertion gain at 60 GHz | at least -4 dB | 3.27 | 0.89 | 5.23 | -2.34 | 8.23 |
-| average gain at 57 and 64 GHz | | 2.68, 2.30 | 0.78, -0.50 | 4.20, 4.80 | -2.23, -3.60 | 6.65, 8.19 |
+| average insertion gain at 60 GHz | at least -4 dB | 3.28 | 0.90 | 5.28 | -2.33 | 8.28 |
+| average gain at 57 and 64 GHz |  | 2.71, 2.31 | 0.78, -0.50 | 4.28, 4.82 | -2.22, -3.59 | 6.73, 8.21 |
 | input P1dB, 45 degree state (dBm) | at least -14 dBm | -7.4 | -9.1 | -5.7 | -3.8 | -11.2 |
-| power at tt (mW) | at most 65 mW | 55.2 | | | | |
+| power at tt (mW) | at most 65 mW | 55.2 |  |  |  |  |
 | highest Vce at 2.625 V (V) | at most 1.5 V | 1.34 | 1.39 | 1.30 | 1.26 | 1.41 |
-| lowest Vce at 2.375 V (V) | | 0.39 | 0.37 | 0.41 | 0.37 | 0.39 |
-| states in place through the decoder | 16 | 16 | 16 | 16 | 16 | not run |
+| lowest Vce at 2.375 V (V) |  | 0.39 | 0.37 | 0.41 | 0.37 | 0.39 |
+| states in place through the decoder | 16 | 16 | 16 | 16 | 16 | 16 |
 | start-up ratio, worst of three runs and four quantities | 0.9 to 1.1 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 |
-| least bias loop phase margin (deg) | at least 45 deg | 77.5 | 78.1 | 76.6 | 81.8 | 74.5 |
-| least mu, 1 to 200 GHz, states 0 and 8 | at least 1 | 1.0017 | 1.0020 | 1.0014 | 1.0020 | 1.0014 |
-| least common-mode mu, 1 to 200 GHz, states 0 and 8 | at least 1 | 1.0064 | 1.0091 | 1.0045 | 1.0092 | 1.0045 |
-| model against transistors, worst state (deg) | at most 3 deg | 0.80 | 0.66 | 0.87 | 0.73 | 0.74 |
+| least bias loop phase margin (deg) | at least 45 deg | 77.5 | 78.1 | 76.6 | 81.8 | 74.4 |
+| least mu, 1 to 200 GHz, 16 states | at least 1 | 1.0017 | 1.0020 | 1.0014 | 1.0020 | 1.0014 |
+| least common-mode mu, 1 to 200 GHz, 16 states | at least 1 | 1.0064 | 1.0091 | 1.0045 | 1.0092 | 1.0045 |
+| model against transistors, worst state (deg) | at most 3 deg | 0.80 | 0.66 | 0.86 | 0.73 | 0.73 |
 
 Phase figures are in degrees and gains in dB unless the row says otherwise. Both least mu
 values lie at 1 GHz, where the ports are nearly lossless through the coupling
 capacitors; from 50 to 70 GHz the common-mode mu is 3.1 or more. The I/Q phase
-difference between states 4 and 0 is 89.3 to 91.8 degrees over the corners and the I/Q
-amplitude ratio -0.26 to +1.11 dB. The floating-load kick decays at every corner in
-states 0 and 8 (doc/records.rst). The stretch row, 7 degrees at 60 GHz at tt, is met.
-The plan's design target of 0 dB gain at every corner is not met at slow_hot (-2.34 dB),
-and the power is over its 35 mW target. The fixed-seed mismatch row and the whole
-sign-off are run by `bash .ci/run`, whose figures are not copied here.
+difference between states 4 and 0 is 89.2 to 91.8 degrees over the corners and the I/Q
+amplitude ratio -0.26 to +1.11 dB. The fixed-seed mismatch run (30 samples at tt, same
+run) gives 2.84 to 7.84 degrees of RMS phase error at 60 GHz against the 13 degrees of
+its row. The floating-load kick decays at every corner in states 0 and 8
+(doc/records.rst). The stretch row, 7 degrees at 60 GHz at tt, is met. The plan's
+design target of 0 dB gain at every corner is not met at slow_hot (-2.33 dB), and the
+power is over its 35 mW target.
 
 ## Ports
 
