@@ -416,10 +416,10 @@ stepping, one by source stepping, one by the transient operating point). With th
 simulator's noopiter option the stepping starts from the guess itself: the same 16 took
 22 to 34 s at each of the five corners, every one by dynamic gmin stepping, and the 30
 mismatch samples ran in 26 to 54 s each. The decks that judge only operating points and
-AC (sparam, rf_stability, stability and the model's array deck) take the option. A
-transient's first point is not found that way: with the option in every run, the
-start-up bench and the model's output deck stopped at their initial time point, so the
-transient decks keep plain Newton first.
+AC (sparam, rf_stability, stability and the model's array deck) take the option, and so
+does the model's output deck, whose transient starts from the operating point of its AC
+runs. With the option in every run the start-up bench stopped at its first time point at
+all five corners, so the other transient decks keep plain Newton first.
 
 Node set of the model's output deck
 -----------------------------------
