@@ -417,9 +417,9 @@ simulator's noopiter option the stepping starts from the guess itself: the same 
 22 to 34 s at each of the five corners, every one by dynamic gmin stepping, and the 30
 mismatch samples ran in 26 to 54 s each. The decks that judge only operating points and
 AC (sparam, rf_stability, stability and the model's array deck) take the option, and so
-does the model's output deck, whose transient starts from the operating point of its AC
-runs. With the option in every run the start-up bench stopped at its first time point at
-all five corners, so the other transient decks keep plain Newton first.
+does the model's output deck, whose short transients found their first point with it at
+every corner. With the option in every run the start-up bench stopped at its first time
+point at all five corners, so the other transient decks keep plain Newton first.
 
 Node set of the model's output deck
 -----------------------------------
