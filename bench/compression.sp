@@ -6,6 +6,7 @@ onevane input compression at 60 ghz in the 45 degree state, by transient
 * the tone rises over a raised-cosine ramp, so the coupling capacitors and the base bias
 * settle from a clean start, and each level is fitted only after they have
 .param amplitude=0.01 ramp=1n freq=60e9
+.csparam tone_freq={freq}
 bsp sp 0 v = amplitude*(time < ramp ? (1 - cos(pi*time/ramp))/2 : 1)*sin(2*pi*freq*time)
 bsn sn 0 v = -amplitude*(time < ramp ? (1 - cos(pi*time/ramp))/2 : 1)*sin(2*pi*freq*time)
 rsp sp in_p 50
@@ -47,12 +48,12 @@ while step < length(below)
 
   * the levels above the 1 db point add nothing, so the sweep stops at the first level whose
   * gain lies 1.1 db under the mean of the two small-signal levels. the gain here is a rough
-  * one, from a 1 ps grid over the last 250 ps (15 periods of the tone at freq); the post step
-  * finds the 1 db point from the files, and fails if no level reaches it.
+  * one, from a 1 ps grid over the last 250 ps (the post step's fit window, 15 periods of the
+  * tone); the post step finds the 1 db point from the files, and fails if no level reaches it.
   linearize vsrc vout
   let last = length(time) - 2
   let first = last - 249
-  let wt = 2 * pi * 60e9 * time[$&first, $&last]
+  let wt = 2 * pi * tone_freq * time[$&first, $&last]
   let ys = vsrc[$&first, $&last]
   let yo = vout[$&first, $&last]
   let as = sqrt(mean(ys * sin(wt))^2 + mean(ys * cos(wt))^2)

@@ -20,6 +20,8 @@ xdut in_p in_n out_p out_n vcc vdd_dig 0
 .param word_i=0 word_q=0
 .include $ROOT/bench/controls.sp
 
+* noopiter: plain newton from the junction guess never converges with the level shifters
+* and bias loops, and gmin stepping goes better from the guess than from its last iterate
 .options method=gear reltol=1e-4 noopiter
 .control
 set num_threads=1

@@ -169,6 +169,8 @@ vgatesd gatesd 0 dc 1.5
 .nodeset v(xbias.pgate)={vdd-1.0} v(xbias.base)=0.72 v(diodecore)={vdd-1.0} v(basecore)=0.72
 .nodeset v(on)={vdd-0.26} v(off)={vdd-0.61} v(in)={vdd-1.05} v(tail)=0.92 v(toptail)=1.7
 .nodeset v(vb_on)={vdd-0.26} v(vb_off)={vdd-0.61} v(vb_in)={vdd-1.05} v(vb_tail)=0.92
+* noopiter: plain newton from the junction guess never converges with the level shifters
+* and bias loops, and gmin stepping goes better from the guess than from its last iterate
 .options method=gear reltol=1e-4 noopiter
 
 .control

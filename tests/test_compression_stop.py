@@ -15,9 +15,9 @@ FREQ = 60e9
 
 def bench_parts():
     text = DECK.read_text()
-    source = re.findall(r"^(?:\.param amplitude=.*|bsp .*|bsn .*)$", text, re.M)
+    source = re.findall(r"^(?:\.param amplitude=.*|\.csparam .*|bsp .*|bsn .*)$", text, re.M)
     control = re.search(r"^\.control$.*?^\.endc$", text, re.M | re.S)
-    assert len(source) == 3 and control, "compression.sp has lost its source lines or its control section"
+    assert len(source) == 4 and control, "compression.sp has lost its source lines or its control section"
     below = re.search(r"^compose below values ([\d ]+)$", text, re.M)
     return "\n".join(source), control.group(0), [int(word) for word in below.group(1).split()]
 

@@ -30,6 +30,8 @@ rln out_n ln 50
 vlp lp 0 dc 0 ac 0
 vln ln 0 dc 0 ac 0
 
+* noopiter: plain newton from the junction guess never converges with the level shifters
+* and bias loops, and gmin stepping goes better from the guess than from its last iterate
 .options method=gear reltol=1e-4 noopiter
 
 .control

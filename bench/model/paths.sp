@@ -96,6 +96,8 @@ vs_n sum_n 0 dc {vdd} ac 0
 .param word_i=0 word_q=0
 .include $ROOT/bench/controls.sp
 
+* noopiter: plain newton from the junction guess never converges with the level shifters
+* and bias loops, and gmin stepping goes better from the guess than from its last iterate
 .options method=gear reltol=1e-4 noopiter
 .control
 set num_threads=1
