@@ -434,12 +434,13 @@ deck now starts from the simulator's guess with stepping first, at every corner.
 Factoring time at the cold corners
 ----------------------------------
 
-The compression bench took 520 to 840 s at slow_cold against 340 to 600 s at tt, and
-its matrix factoring took six times as long for the same iterations. At -20 C some
-pivots fall under the sparse solver's absolute pivot threshold of 1e-13, and it then
-orders the matrix again. With pivtol = 1e-20 in every sign-off run the factoring took
-0.67 s instead of 5.0 s in a 0.6 ns trial at slow_cold, and the waveforms agreed within
-0.2 pV.
+In two sign-off runs the compression bench took 614 and 844 s at slow_cold against 602
+and 738 s at tt. In a 0.6 ns trial of its first level the matrix factoring took 5.0 s at
+slow_cold against 0.87 s at tt, for 1719 and 1730 iterations. The likely cause is that
+at -20 C some pivots fall under the sparse solver's absolute pivot threshold of 1e-13,
+so that it orders the matrix again: with pivtol = 1e-20 the same trial factored in
+0.67 s, and its waveforms agreed with the first within 0.2 pV. Every sign-off run now
+takes pivtol = 1e-20.
 
 Repeated time points in the function record
 -------------------------------------------
