@@ -12,8 +12,8 @@ xqw qa_p qa_n qw_p qw_n gnd quarter_wave
 * emitter-pair shunt inductors, equal on both paths
 * they resonate the emitter nodes at 60 ghz with the extracted buses and the routes, so
 * the i and q paths both see the real common-base load and their phase slopes cancel.
-xlsh_i sh_i_p sh_i_n gnd inductor outer=72u width=6u spacing=2u turns=2
-xlsh_q sh_q_p sh_q_n gnd inductor outer=72u width=6u spacing=2u turns=2
+xlsh_i sh_i_p sh_i_n gnd inductor outer=72u width=6u spacing=2u turns=2 differential=1
+xlsh_q sh_q_p sh_q_n gnd inductor outer=72u width=6u spacing=2u turns=2 differential=1
 
 * base drivers
 xdi0 ctl_i0 bi0 vb_on vb_off vcc vdd_dig gnd base_driver

@@ -8,10 +8,11 @@ CURRENT_SHEET = (1.07, 2.29, 0.0, 0.19)
 MU0 = 4e-7 * math.pi
 EPSILON0 = 8.854e-12
 
-# topmetal2 in the kit's stack: sheet resistance, oxide permittivity and the width and spacing
-# rules from libs.tech/parasitics/itf/sg13g2_typ.itf, heights from
+# topmetal2 in the kit's stack: sheet resistance, thickness, oxide permittivity and the width
+# and spacing rules from libs.tech/parasitics/itf/sg13g2_typ.itf, heights from
 # libs.tech/klayout/tech/d25/sg13g2_beol.lyd25
 SHEET_RESISTANCE = 0.011
+THICKNESS = 3e-6
 PERMITTIVITY = 4.1 * EPSILON0
 HEIGHT = 11.23e-6
 UNDERPASS_GAP = 2.8e-6
@@ -24,10 +25,13 @@ MINIMUM_SPACING = 2e-6
 FREQUENCY = 60e9
 QUALITY = 15.0
 
-# skin-effect ladder of circuit/inductor.sp: corners at FREQUENCY / x, weights fitted to a
-# square-root rise from 7.5 to 200 GHz
-LADDER_X = (16.0, 4.0, 1.0, 0.25)
-LADDER_WEIGHTS = (0.36, 0.25, 0.64, 1.5)
+# series ladders of circuit/inductor.sp: corners at FREQUENCY / x and weights. the split form
+# fits the track's skin-effect resistance, the series form a square-root rise carrying the
+# whole loss
+LADDERS = {
+    "split": ((4.0, 1.0, 0.25, 0.125), (0.52, 0.77, 1.92, 0.90)),
+    "series": ((16.0, 4.0, 1.0, 0.25), (0.36, 0.25, 0.64, 1.5)),
+}
 
 
 def inner_size(outer, width, spacing, turns):
@@ -41,8 +45,38 @@ def current_sheet(outer, inner, turns, coefficients=CURRENT_SHEET):
     return MU0 * turns**2 * average * c1 * (math.log(c2 / fill) + c3 * fill + c4 * fill**2) / 2
 
 
-def figures(outer, width, spacing, turns):
-    """Every figure of the subcircuit for one geometry, in SI units."""
+def skin_resistance(dc_resistance, width, frequency=FREQUENCY):
+    """Track resistance with the current in one skin depth round the cross-section."""
+    skin = math.sqrt(SHEET_RESISTANCE * THICKNESS / (math.pi * frequency * MU0))
+    core = max(width - 2 * skin, 0.0) * max(THICKNESS - 2 * skin, 0.0)
+    return dc_resistance * width * THICKNESS / (width * THICKNESS - core)
+
+
+def substrate(series, winding_capacitance, oxide_capacitance, share):
+    """Substrate resistance of each end and the crowding resistance that give QUALITY at FREQUENCY.
+
+    series is the series branch's impedance at FREQUENCY, share the part of each end's branch
+    that the port sees (1 with the other end grounded, 1/2 across a differential pair)."""
+    omega = 2 * math.pi * FREQUENCY
+    admittance = 1 / series
+    conductance, susceptance = admittance.real, -admittance.imag - omega * winding_capacitance
+    oxide = omega * oxide_capacitance
+    k = (susceptance - QUALITY * conductance) / (share * oxide)
+    reach = QUALITY**2 - 4 * k * (k - 1)
+    if reach >= 0:
+        return (QUALITY - math.sqrt(reach)) / (2 * k) / oxide, 0.0
+
+    # the oxide cannot carry the rest: the branch at its most lossy, the track the remainder
+    m = omega * winding_capacitance + share * oxide * (1 + QUALITY) / 2
+    reactance = series.imag
+    needed = (math.sqrt(QUALITY**2 - 4 * m * (m * reactance**2 - reactance)) - QUALITY) / (2 * m)
+    return 1 / oxide, needed - series.real
+
+
+def figures(outer, width, spacing, turns, differential=False, form="split"):
+    """Every figure of the subcircuit for one geometry and connection, in SI units."""
+    if form not in LADDERS:
+        raise ValueError(f"form '{form}' is none of {', '.join(LADDERS)}")
     if not all(value > 0 for value in (outer, width, turns)):
         raise ValueError(f"outer {outer}, width {width} and turns {turns} must all be positive")
     if width < MINIMUM_WIDTH or (turns > 1 and spacing < MINIMUM_SPACING):
@@ -56,37 +90,60 @@ def figures(outer, width, spacing, turns):
     inductance = current_sheet(outer, inner, turns)
     omega = 2 * math.pi * FREQUENCY
     dc_resistance = SHEET_RESISTANCE * length / width
-    resistance = omega * inductance / QUALITY
-    if resistance <= dc_resistance:
+    loss = skin_resistance(dc_resistance, width) if form == "split" else omega * inductance / QUALITY
+    if loss <= dc_resistance:
         raise ValueError(f"the track alone has {dc_resistance:.3g} ohm, more than Q = {QUALITY:g} allows")
 
     # ladder sections, scaled so that their real parts add up to the loss above dc at 60 GHz
-    real = sum(weight * x**2 / (1 + x**2) for weight, x in zip(LADDER_WEIGHTS, LADDER_X))
-    scale = (resistance - dc_resistance) / real
-    sections = [(weight * scale, weight * scale * x / omega) for weight, x in zip(LADDER_WEIGHTS, LADDER_X)]
-    winding = inductance - sum(section_inductance / (1 + x**2) for (_, section_inductance), x in zip(sections, LADDER_X))
+    corners, weights = LADDERS[form]
+    real = sum(weight * x**2 / (1 + x**2) for weight, x in zip(weights, corners))
+    scale = (loss - dc_resistance) / real
+    sections = [(weight * scale, weight * scale * x / omega) for weight, x in zip(weights, corners)]
+    winding = inductance - sum(section_inductance / (1 + x**2) for (_, section_inductance), x in zip(sections, corners))
 
-    return {
+    spiral = {
         "inner": inner,
         "length": length,
         "inductance": inductance,
         "dc_resistance": dc_resistance,
-        "resistance": resistance,
-        "quality": omega * inductance / resistance,
+        "conductor_resistance": loss,
         "winding_capacitance": (math.ceil(turns) - 1) * width**2 * PERMITTIVITY / UNDERPASS_GAP,
         "oxide_capacitance": (PERMITTIVITY * length * width / HEIGHT + 2 * length * FRINGE) / 2,
         "winding_inductance": winding,
         "sections": sections,
+        "differential": bool(differential),
+        "form": form,
+        "substrate_resistance": 0.0,
+        "crowding_resistance": 0.0,
     }
+    if form == "split":
+        share = 0.5 if differential else 1.0
+        series = complex(loss, omega * inductance)
+        spiral["substrate_resistance"], spiral["crowding_resistance"] = substrate(
+            series, spiral["winding_capacitance"], spiral["oxide_capacitance"], share)
+    return spiral
 
 
 def impedance(spiral, frequency):
     """Series-branch impedance of the subcircuit, without its shunt capacitance."""
     omega = 2 * np.pi * np.asarray(frequency, dtype=float)
-    total = spiral["dc_resistance"] + 1j * omega * spiral["winding_inductance"]
+    total = spiral["dc_resistance"] + spiral["crowding_resistance"] + 1j * omega * spiral["winding_inductance"]
     for resistance, inductance in spiral["sections"]:
         total = total + 1 / (1 / resistance + 1 / (1j * omega * inductance))
     return total
+
+
+def port_impedance(spiral, frequency):
+    """Impedance in the spiral's own connection: across both ends, or with its n end grounded."""
+    omega = 2 * np.pi * np.asarray(frequency, dtype=float)
+    end = 1 / (spiral["substrate_resistance"] + 1 / (1j * omega * spiral["oxide_capacitance"]))
+    share = 0.5 if spiral["differential"] else 1.0
+    return 1 / (1 / impedance(spiral, frequency) + 1j * omega * spiral["winding_capacitance"] + share * end)
+
+
+def quality(spiral, frequency):
+    port = port_impedance(spiral, frequency)
+    return port.imag / port.real
 
 
 def outer_for(inductance, width, spacing, turns):
