@@ -1,4 +1,4 @@
-onevane mixed-mode stability of the 16 states, 1 to 200 ghz
+onevane mixed-mode stability of the 16 states, 1 to 200 ghz at 100 points a decade
 .include $ROOT/circuit/onevane.sp
 .include $ROOT/bench/supply.sp
 
@@ -78,7 +78,7 @@ while k < 16
 
   * column j of s from port j driven by 1 v through its 50 ohm, s = 2v less 1 on the driven port
   alter vport1 acmag = 1
-  ac dec 20 1e9 200e9
+  ac dec 100 1e9 200e9
   let s11 = 2 * v(in_p) - 1
   let s21 = 2 * v(in_n)
   let s31 = 2 * v(out_p)
@@ -89,7 +89,7 @@ while k < 16
   alter vport1 acmag = 0
 
   alter vport2 acmag = 1
-  ac dec 20 1e9 200e9
+  ac dec 100 1e9 200e9
   let s12 = 2 * v(in_p)
   let s22 = 2 * v(in_n) - 1
   let s32 = 2 * v(out_p)
@@ -100,7 +100,7 @@ while k < 16
   alter vport2 acmag = 0
 
   alter vport3 acmag = 1
-  ac dec 20 1e9 200e9
+  ac dec 100 1e9 200e9
   let s13 = 2 * v(in_p)
   let s23 = 2 * v(in_n)
   let s33 = 2 * v(out_p) - 1
@@ -111,7 +111,7 @@ while k < 16
   alter vport3 acmag = 0
 
   alter vport4 acmag = 1
-  ac dec 20 1e9 200e9
+  ac dec 100 1e9 200e9
   let s14 = 2 * v(in_p)
   let s24 = 2 * v(in_n)
   let s34 = 2 * v(out_p)

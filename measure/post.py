@@ -16,6 +16,10 @@ SPARAM_FREQUENCIES = (57e9, 60e9, 64e9)
 FREQUENCY_SLACK = 1e6
 SETTLE_TOLERANCE = 5e-3
 STABILITY_BAND = (50e9, 70e9)
+# the ports are nearly lossless below about 10 GHz, so mu is also taken from there up, on a
+# grid fine enough for the output's common-mode resonance near 140 GHz
+STABILITY_FLOOR = 10e9
+STABILITY_POINTS = 50
 
 
 def note(text):
@@ -115,9 +119,15 @@ def rf_stability(directory, options):
     figures = {}
     for mode, name in (("differential", "mu_min"), ("common", "mu_cm_min")):
         networks = state_networks(directory, mode)
+        density = stability.spacing_per_decade(networks[0].f, STABILITY_FLOOR)
+        if density < STABILITY_POINTS:
+            raise MeasureError(f"{directory}: the grid from {STABILITY_FLOOR / 1e9:g} GHz up has steps of "
+                               f"{density:.3g} points a decade, fewer than {STABILITY_POINTS}")
         least, frequency = stability.least_mu(networks)
         band, _ = stability.least_mu(networks, STABILITY_BAND)
-        figures.update({name: least, f"{name}_freq_ghz": frequency / 1e9, f"{name}_band": band})
+        above, where = stability.least_mu(networks, (STABILITY_FLOOR, networks[0].f[-1]))
+        figures.update({name: least, f"{name}_freq_ghz": frequency / 1e9, f"{name}_band": band,
+                        f"{name}_above_10": above, f"{name}_above_10_freq_ghz": where / 1e9})
     return figures
 
 

@@ -49,6 +49,18 @@ def least_mu(networks, band=None):
     return least, where
 
 
+def spacing_per_decade(frequency, low):
+    """Points a decade that the coarsest step of the grid from low up amounts to."""
+    frequency = np.asarray(frequency, dtype=float)
+    above = frequency[frequency >= low]
+    if len(above) < 2:
+        raise MeasureError(f"fewer than two frequency points from {low / 1e9:g} GHz up")
+    steps = np.diff(np.log10(above))
+    if np.any(steps <= 0):
+        raise MeasureError("frequencies must rise")
+    return float(1 / steps.max())
+
+
 def mu_min(networks):
     return least_mu(networks)[0]
 

@@ -145,7 +145,8 @@ def test_negative_common_conductance_shows_in_common_mode_only():
 
 # rf_stability from the four single-ended runs of each state
 
-RF_FREQUENCY = np.array([1e9, 60e9, 100e9, 200e9])
+# 60 points a decade, with the points that the cases below use
+RF_FREQUENCY = np.unique(np.concatenate([np.logspace(9, np.log10(200e9), 139), [20e9, 60e9, 100e9, 140e9]]))
 PAD = four_port(pi_pad(150, 37.5))[0]
 UNSTABLE = four_port(pi_pad(150, 37.5) + common_conductance(-1 / 30))[0]
 # 75 ohm from each output to ground makes the output shunt 50 ohm in both half circuits:
@@ -185,8 +186,28 @@ def test_rf_stability_figures(capsys, tmp_path):
     assert code == 0
     assert figures == {
         "mu_min": pytest.approx(2.5), "mu_min_freq_ghz": 60, "mu_min_band": pytest.approx(2.5),
+        "mu_min_above_10": pytest.approx(2.5), "mu_min_above_10_freq_ghz": 60,
         "mu_cm_min": pytest.approx(-1 / 31, abs=1e-6), "mu_cm_min_freq_ghz": 100, "mu_cm_min_band": pytest.approx(2.5),
+        "mu_cm_min_above_10": pytest.approx(-1 / 31, abs=1e-6), "mu_cm_min_above_10_freq_ghz": 100,
     }
+
+
+def test_rf_stability_above_10_ghz(capsys, tmp_path):
+    # the least of all lies at 1 GHz, and above 10 GHz the least state and frequency are picked
+    # whichever of two states holds them
+    for loaded, unstable in ((5, 9), (9, 5)):
+        rf_files(tmp_path, {(2, 1e9): UNSTABLE, (loaded, 140e9): LOADED, (unstable, 20e9): UNSTABLE})
+        code, figures, _ = run(capsys, "rf_stability", tmp_path)
+        assert code == 0
+        assert (figures["mu_cm_min"], figures["mu_cm_min_freq_ghz"]) == (pytest.approx(-1 / 31, abs=1e-6), 1)
+        assert (figures["mu_min_above_10"], figures["mu_min_above_10_freq_ghz"]) == (pytest.approx(2.5), 140)
+        assert figures["mu_cm_min_above_10"] == pytest.approx(-1 / 31, abs=1e-6)
+        assert figures["mu_cm_min_above_10_freq_ghz"] == pytest.approx(20)
+
+    rf_files(tmp_path, {(2, 1e9): LOADED})
+    code, figures, _ = run(capsys, "rf_stability", tmp_path)
+    assert figures["mu_min"] == pytest.approx(2.5)
+    assert figures["mu_min_above_10"] == pytest.approx(4.0)
 
 
 def test_rf_stability_picks_the_least_state_in_either_order(capsys, tmp_path):
@@ -205,8 +226,9 @@ def test_differential_network_of_a_state(tmp_path):
     common = post.state_networks(tmp_path, "common")
     assert len(differential) == len(common) == 16
     assert differential[5].z0 == pytest.approx(100.0) and common[5].z0 == pytest.approx(25.0)
-    assert differential[5].s[1] == pytest.approx(np.array([[0, 0.5], [0.5, 0]]), abs=1e-7)
-    assert common[5].s[1] == pytest.approx(np.array([[1.25, 3], [3, 5]]), abs=1e-7)
+    point = list(RF_FREQUENCY).index(60e9)
+    assert differential[5].s[point] == pytest.approx(np.array([[0, 0.5], [0.5, 0]]), abs=1e-7)
+    assert common[5].s[point] == pytest.approx(np.array([[1.25, 3], [3, 5]]), abs=1e-7)
     with pytest.raises(MeasureError, match="mode 'odd'"):
         post.state_networks(tmp_path, "odd")
 
@@ -226,22 +248,28 @@ def test_rf_stability_failures(capsys, tmp_path):
     (tmp_path / "port3_12.txt").unlink()
     fails(capsys, "rf_stability", tmp_path, "port3_12.txt missing")
 
-    rf_files(tmp_path, reverse_frequency=np.array([1e9, 60e9, 101e9, 200e9]))
+    shifted = RF_FREQUENCY.copy()
+    shifted[-3] *= 1.001
+    rf_files(tmp_path, reverse_frequency=shifted)
     fails(capsys, "rf_stability", tmp_path, "port1_0.txt and port4_0.txt hold different frequencies")
 
-    rf_files(tmp_path, frequency=np.array([1e9, 100e9, 200e9]))
-    fails(capsys, "rf_stability", tmp_path, "no frequency point from 50 to 70 GHz")
+    # 20 points a decade, and a fine grid with one coarse step at 60 to 70 GHz
+    rf_files(tmp_path, frequency=np.logspace(9, np.log10(200e9), 47))
+    fails(capsys, "rf_stability", tmp_path, "fewer than 50")
+    gap = RF_FREQUENCY[(RF_FREQUENCY < 60e9) | (RF_FREQUENCY > 70e9)]
+    rf_files(tmp_path, frequency=gap)
+    fails(capsys, "rf_stability", tmp_path, "fewer than 50")
 
     rf_files(tmp_path)
     shutil.copy(CASES / "wrdata_word.txt", tmp_path / "port2_7.txt")
     fails(capsys, "rf_stability", tmp_path, "port2_7.txt, line")
 
     rf_files(tmp_path)
-    write(tmp_path / "port2_7.txt", [("frequency", RF_FREQUENCY)] + [(f"s{port}1", np.zeros(4, complex)) for port in range(1, 5)])
+    write(tmp_path / "port2_7.txt", [("frequency", RF_FREQUENCY)] + [(f"s{port}1", np.zeros(len(RF_FREQUENCY), complex)) for port in range(1, 5)])
     fails(capsys, "rf_stability", tmp_path, "no vector s12")
 
     rf_files(tmp_path)
-    write(tmp_path / "port1_3.txt", [("frequency", RF_FREQUENCY)] + [(f"s{port}1", np.ones(4)) for port in range(1, 5)])
+    write(tmp_path / "port1_3.txt", [("frequency", RF_FREQUENCY)] + [(f"s{port}1", np.ones(len(RF_FREQUENCY))) for port in range(1, 5)])
     fails(capsys, "rf_stability", tmp_path, "vector s11 is real")
 
 
@@ -294,6 +322,18 @@ def test_least_margin_over_loops():
     assert stability.least_margin([60.0, 30.0]) == 30.0
     assert stability.least_margin([None, 50.0, 40.0]) == 40.0
     assert stability.least_margin([10.0, 0.0, None]) == 0.0
+
+
+def test_spacing_per_decade():
+    assert stability.spacing_per_decade(np.logspace(9, 11, 101), 10e9) == pytest.approx(50)
+    # the coarsest step counts, wherever it lies above the floor
+    uneven = np.concatenate([np.logspace(9, 10, 11), np.logspace(10, 10.5, 101)[1:], np.logspace(10.5, 11, 21)[1:]])
+    assert stability.spacing_per_decade(uneven, 10e9) == pytest.approx(40)
+    assert stability.spacing_per_decade(uneven, 40e9) == pytest.approx(40)
+    with pytest.raises(MeasureError, match="fewer than two"):
+        stability.spacing_per_decade([1e9, 5e9, 20e9], 10e9)
+    with pytest.raises(MeasureError, match="must rise"):
+        stability.spacing_per_decade([10e9, 30e9, 20e9], 10e9)
 
 
 def test_gain_max():
