@@ -3,7 +3,8 @@
 Runs the model bench and the transistor compression bench through signoff, then the
 fitted model over 50 to 70 GHz and through an input power sweep of every state, and
 writes doc/records.rst. The kick bench, the transistor channel's common-mode ring into a
-floating load, runs at the same corners. A step that fails is recorded with its message.
+floating load, and the stability bench in both spiral forms run at the same corners. A
+step that fails is recorded with its message.
 """
 import argparse
 import csv
@@ -37,20 +38,24 @@ def run(command, log):
         return subprocess.run(command, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT).returncode
 
 
-def printed_figures(folder):
-    """Figures that the model command printed, from its log."""
-    figures = {}
-    log = folder / "command.log"
+def printed(log, names):
+    """Figures of the given names that a post step printed, from its log."""
     if not log.is_file():
         raise MeasureError(f"{log}: missing")
+    figures = {}
     for line in log.read_text().splitlines():
         name, equals, value = line.partition(" = ")
-        if equals and name in FIGURES:
+        if equals and name in names:
             figures[name] = float(value)
-    missing = [name for name in FIGURES if name not in figures]
+    missing = [name for name in names if name not in figures]
     if missing:
         raise MeasureError(f"{log}: no {', '.join(missing)}")
     return figures
+
+
+def printed_figures(folder):
+    """Figures that the model command printed, from its log."""
+    return printed(folder / "command.log", FIGURES)
 
 
 def band(folder):
@@ -108,18 +113,7 @@ def table(header, rows):
 
 def kick_figures(log):
     """Ring ratio and frequency of each kicked state, from the post's log of one corner."""
-    names = [f"{figure}_{state}" for state in KICK_STATES for figure in ("ring_ratio", "ring_freq_ghz")]
-    if not log.is_file():
-        raise MeasureError(f"{log}: missing")
-    figures = {}
-    for line in log.read_text().splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals and name in names:
-            figures[name] = float(value)
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise MeasureError(f"{log}: no {', '.join(missing)}")
-    return figures
+    return printed(log, [f"{figure}_{state}" for state in KICK_STATES for figure in ("ring_ratio", "ring_freq_ghz")])
 
 
 def kick_records(corners, jobs, out):
@@ -161,15 +155,95 @@ def kick_records(corners, jobs, out):
     return lines, failures
 
 
+def headings(lines):
+    """Indexes of the section titles, each a line underlined by dashes of its own length."""
+    return [index for index in range(len(lines) - 1)
+            if lines[index] and set(lines[index + 1]) == {"-"} and len(lines[index + 1]) == len(lines[index])]
+
+
 def splice(text, section):
-    """The records with their kick section replaced, or placed ahead of the failures."""
+    """The records with the section of the same title replaced, or placed ahead of the failures."""
     lines = text.splitlines()
     try:
         end = lines.index("Failures")
     except ValueError:
-        raise MeasureError("the records hold no Failures section to place the kick section before") from None
-    start = lines.index(KICK_TITLE) if KICK_TITLE in lines[:end] else end
+        raise MeasureError("the records hold no Failures section to place a section before") from None
+    title = section[0]
+    if title in lines[:end]:
+        start = lines.index(title)
+        end = min([index for index in headings(lines) if index > start] + [end])
+    else:
+        start = end
     return "\n".join(lines[:start] + section + lines[end:]).rstrip() + "\n"
+
+
+STABILITY_TITLE = "Stability in both spiral forms"
+STABILITY_FIGURES = ["mu_min", "mu_min_freq_ghz", "mu_min_above_10", "mu_min_above_10_freq_ghz",
+                     "mu_cm_min", "mu_cm_min_freq_ghz", "mu_cm_min_above_10", "mu_cm_min_above_10_freq_ghz"]
+STABILITY_AIM = 1.2
+SERIES_INCLUDE = 'include = ["circuit/inductor.sp"]'
+
+
+def series_configuration(out):
+    """A copy of the sign-off configuration whose spirals carry the whole loss in the series form."""
+    text = (ROOT / "signoff/onevane.toml").read_text()
+    if text.count(SERIES_INCLUDE) != 1:
+        raise MeasureError(f"signoff/onevane.toml holds no single line {SERIES_INCLUDE}")
+    form = out / "series_form.sp"
+    form.write_text(".param spiral_form = 1\n")
+    config = out / "series.toml"
+    config.write_text(text.replace(SERIES_INCLUDE, f'include = ["circuit/inductor.sp", "{form.relative_to(ROOT)}"]'))
+    return config
+
+
+def stability_records(corners, jobs, out):
+    """Section of rf_stability in the split and the series spiral form, and its failures."""
+    folder = out / "stability"
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    failures, sims = [], {}
+    try:
+        configs = {"split": ROOT / "signoff/onevane.toml", "series": series_configuration(folder)}
+    except MeasureError as error:
+        configs = {"split": ROOT / "signoff/onevane.toml"}
+        failures.append(f"series form: {error}")
+    for form, config in configs.items():
+        sim = ["signoff", "sim", str(config.relative_to(ROOT)), "rf_stability", "--corner", ",".join(corners),
+               "--samples", "0", "-j", str(jobs), "--out", str(folder / form)]
+        sims[form] = sim
+        status = run(sim, folder / f"{form}.log")
+        if status != 0:
+            failures.append(f"``{' '.join(sim)}`` exited with {status}; see its log")
+
+    rows, lowest = [], {}
+    for corner in corners:
+        for form in configs:
+            try:
+                figures = printed(folder / form / "spec/rf_stability" / corner / "post.log", STABILITY_FIGURES)
+            except (MeasureError, OSError, ValueError) as error:
+                failures.append(f"{corner}, {form} form: {error}")
+                continue
+            rows.append([corner, form] + [f"{figures[name]:.4f} at {figures[name + '_freq_ghz']:.1f}"
+                                          for name in ("mu_min", "mu_min_above_10", "mu_cm_min", "mu_cm_min_above_10")])
+            lowest[corner] = min(lowest.get(corner, float("inf")), figures["mu_cm_min_above_10"])
+    short = [corner for corner, value in lowest.items() if value < STABILITY_AIM]
+
+    lines = [STABILITY_TITLE, "-" * len(STABILITY_TITLE), "",
+             "Each spiral's loss for Q = 15 at 60 GHz is split between the track's skin effect and a",
+             "substrate branch at each end, which only that one figure pins. The series form puts the",
+             "whole loss in the series ladder instead, and the lower of the two common-mode figures",
+             f"above 10 GHz is the one held to the aim of {STABILITY_AIM:g}. Each cell gives the least mu over",
+             "the 16 states and its frequency in GHz, from 1 GHz and from 10 GHz up. These figures are",
+             "transistor-level, with the drawn steering array extracted and the other blocks from their",
+             f"schematics, from ``{' '.join(sims['split'][:-2])}`` and the same bench on a copy of the",
+             "configuration whose spirals take spiral_form = 1, run by ``make records``.", ""]
+    lines += table(["corner", "form", "mu", "mu above 10 GHz", "mu_cm", "mu_cm above 10 GHz"], rows)
+    lines += [f"The lower common-mode figure above 10 GHz is under {STABILITY_AIM:g} at {', '.join(short)}." if short
+              else f"The lower common-mode figure above 10 GHz is {STABILITY_AIM:g} or more at every corner run.", ""]
+    if failures:
+        lines += ["Failures of this run:", ""] + [f"- {failure}" for failure in failures] + [""]
+    return lines, failures
 
 
 def main():
@@ -178,21 +252,21 @@ def main():
     parser.add_argument("-j", "--jobs", type=int, default=4)
     parser.add_argument("--out", default="build/records")
     parser.add_argument("--doc", default="doc/records.rst")
-    parser.add_argument("--section", choices=["all", "kick"], default="all",
-                        help="kick reruns the kick bench alone and replaces its section in the records")
+    parser.add_argument("--section", choices=["all", "kick", "stability"], default="all",
+                        help="kick or stability reruns that section's benches alone and replaces it in the records")
     options = parser.parse_args()
     corners = options.corners.split(",")
     out = ROOT / options.out
-    if options.section == "kick":
+    if options.section != "all":
         out.mkdir(parents=True, exist_ok=True)
-        section, failures = kick_records(corners, options.jobs, out)
+        section, failures = {"kick": kick_records, "stability": stability_records}[options.section](corners, options.jobs, out)
         try:
             text = splice((ROOT / options.doc).read_text(), section)
         except (MeasureError, OSError) as error:
             print(f"records: {error}", file=sys.stderr)
             return 1
         (ROOT / options.doc).write_text(text)
-        print(f"wrote the kick section of {options.doc}, {len(failures)} failures")
+        print(f"wrote the {options.section} section of {options.doc}, {len(failures)} failures")
         return 1 if failures else 0
 
     if out.exists():
@@ -274,12 +348,14 @@ def main():
 
     section, kick_failures = kick_records(corners, options.jobs, out)
     lines += section
+    section, stability_failures = stability_records(corners, options.jobs, out)
+    lines += section
 
     lines += ["Failures", "--------", ""]
     lines += [f"- {failure}" for failure in failures] if failures else ["None in this run."]
     (ROOT / options.doc).write_text("\n".join(lines).rstrip() + "\n")
-    print(f"wrote {options.doc}, {len(failures) + len(kick_failures)} failures")
-    return 1 if failures or kick_failures else 0
+    print(f"wrote {options.doc}, {len(failures) + len(kick_failures) + len(stability_failures)} failures")
+    return 1 if failures or kick_failures or stability_failures else 0
 
 
 if __name__ == "__main__":
