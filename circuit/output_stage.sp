@@ -23,13 +23,13 @@ xrg_n vb_on g_n gnd rppd w=0.5u l=0.9u
 * nx = 8 at 8 ma keeps the current density of the first cut. the current holds the output
 * 1 db point at fast_cold, where the gain is highest, and the gain at slow_hot.
 * 3.6 ohm base stoppers damp the pair's common mode near 150 ghz.
-* selft = 0 with the rise at tt (9.7 mw at 1.75 k/w), as in input_gm, on the tail too.
+* selft = 0 with the rise at tt (8.8 mw at 1.75 k/mw), as in input_gm, on the tail too.
 xrbs_p g_p b_p gnd rsil w=4u l=0.8u
 xrbs_n g_n b_n gnd rsil w=4u l=0.8u
-xq_p o_p b_p e_p gnd npn13G2 Nx=8 selft=0 dtemp=16.2
-xq_n o_n b_n e_n gnd npn13G2 Nx=8 selft=0 dtemp=16.2
-xre_p e_p tail gnd rsil w=8u l=2.7u $ 3.5 ohm, 8 um wide for the 2 ma/um limit of rsil at fast_hot
-xre_n e_n tail gnd rsil w=8u l=2.7u
+xq_p o_p b_p e_p gnd npn13G2 Nx=8 selft=0 dtemp=15.4
+xq_n o_n b_n e_n gnd npn13G2 Nx=8 selft=0 dtemp=15.4
+xre_p e_p emitters gnd rsil w=8u l=2.7u $ 3.5 ohm, 8 um wide for the 2 ma/um limit of rsil at fast_hot
+xre_n e_n emitters gnd rsil w=8u l=2.7u
 
 * neutralisation
 * the cross-coupled 16 ff cancels most of the pair's base-collector capacitance, so the
@@ -39,20 +39,23 @@ xcn_p o_p b_n cap_cmim w=3.15u l=3.15u
 xcn_n o_n b_p cap_cmim w=3.15u l=3.15u
 
 * tail damping
-* the tail is a capacitance at rf, which gives the pair a negative common-mode resistance.
-* 10 ohm through 0.6 pf makes it resistive above 20 ghz and leaves the differential mode alone.
-xrtd tail damp gnd rsil w=4u l=4.5u
+* a capacitive tail gives the pair a negative common-mode resistance, which rang with the
+* base coupling and the feed route near 140 ghz. the tail devices' collector capacitance
+* would swamp the damper there, so they sit behind 25 ohm and the emitters see 5 ohm
+* through 0.6 pf. the emitter node carries no differential current.
+xrtd emitters damp gnd rsil w=4u l=1.6u
 xctd damp gnd gnd cap_rfcmim w=20u l=20u
+xrti emitters tail gnd rppd w=28u l=2.4u $ 0.4 v at 16 ma, 28 um wide for the 1.2 ma/um limit of rppd at fast_hot
 
 * tail, 64 bias units as eight nx = 8 devices
-xqt1 tail vb_tail t1 gnd npn13G2 Nx=8 selft=0 dtemp=4.3
-xqt2 tail vb_tail t2 gnd npn13G2 Nx=8 selft=0 dtemp=4.3
-xqt3 tail vb_tail t3 gnd npn13G2 Nx=8 selft=0 dtemp=4.3
-xqt4 tail vb_tail t4 gnd npn13G2 Nx=8 selft=0 dtemp=4.3
-xqt5 tail vb_tail t5 gnd npn13G2 Nx=8 selft=0 dtemp=4.3
-xqt6 tail vb_tail t6 gnd npn13G2 Nx=8 selft=0 dtemp=4.3
-xqt7 tail vb_tail t7 gnd npn13G2 Nx=8 selft=0 dtemp=4.3
-xqt8 tail vb_tail t8 gnd npn13G2 Nx=8 selft=0 dtemp=4.3
+xqt1 tail vb_tail t1 gnd npn13G2 Nx=8 selft=0 dtemp=2.9
+xqt2 tail vb_tail t2 gnd npn13G2 Nx=8 selft=0 dtemp=2.9
+xqt3 tail vb_tail t3 gnd npn13G2 Nx=8 selft=0 dtemp=2.9
+xqt4 tail vb_tail t4 gnd npn13G2 Nx=8 selft=0 dtemp=2.9
+xqt5 tail vb_tail t5 gnd npn13G2 Nx=8 selft=0 dtemp=2.9
+xqt6 tail vb_tail t6 gnd npn13G2 Nx=8 selft=0 dtemp=2.9
+xqt7 tail vb_tail t7 gnd npn13G2 Nx=8 selft=0 dtemp=2.9
+xqt8 tail vb_tail t8 gnd npn13G2 Nx=8 selft=0 dtemp=2.9
 xrt1 t1 gnd gnd rppd w=4u l=0.51u $ 50 ohm, an eighth of the 400 ohm unit
 xrt2 t2 gnd gnd rppd w=4u l=0.51u
 xrt3 t3 gnd gnd rppd w=4u l=0.51u
@@ -63,9 +66,13 @@ xrt7 t7 gnd gnd rppd w=4u l=0.51u
 xrt8 t8 gnd gnd rppd w=4u l=0.51u
 
 * collector load and back termination, 130 ohm a side
-* two-turn spirals, 152 ph at 54 um
-xlo_p o_p vcc gnd inductor outer=54u width=8u spacing=2u turns=2
-xlo_n o_n vcc gnd inductor outer=54u width=8u spacing=2u turns=2
+* two-turn spirals, 152 ph at 54 um, fed from vcc at their common end
+* below the band the port looks through the coupling into the spirals alone, so 3 ohm at
+* the common end damps the common mode there. it carries no differential current. a larger
+* drop lowers the collectors, and the added cbc moves the neutralisation off at 60 ghz.
+xlo_p o_p load_centre gnd inductor outer=54u width=8u spacing=2u turns=2
+xlo_n o_n load_centre gnd inductor outer=54u width=8u spacing=2u turns=2
+xrlc load_centre vcc gnd rsil w=16u l=5.6u $ 16 um wide for both collectors' current at fast_hot
 xro_p o_p vcc gnd rppd w=2u l=0.75u
 xro_n o_n vcc gnd rppd w=2u l=0.75u
 
@@ -87,5 +94,6 @@ cw_o_p o_p gnd 4f
 cw_o_n o_n gnd 4f
 cw_e_p e_p gnd 2f
 cw_e_n e_n gnd 2f
+cw_emitters emitters gnd 4f
 cw_tail tail gnd 6f
 .ends output_stage
