@@ -106,7 +106,7 @@ let corner = point - edges*state
 let pace = (1 - index + 2*point) * (gate[4] + (gate[10] - gate[2])*state + 2p*corner)
 alter @vpace[pwl] = pace
 
-save v(source_p) v(source_n) v(out_p) v(out_n)
+save v(source_p) v(source_n) v(out_p) v(out_n) v(vcc)
 + v(xchan.bi0) v(xchan.bi1) v(xchan.bi2) v(xchan.bi3) v(xchan.bi4) v(xchan.bi5) v(xchan.bi6) v(xchan.bi7) v(xchan.bi8)
 + v(xchan.bq0) v(xchan.bq1) v(xchan.bq2) v(xchan.bq3) v(xchan.bq4) v(xchan.bq5) v(xchan.bq6) v(xchan.bq7) v(xchan.bq8)
 let hold = gate[10] - gate[2]
@@ -140,6 +140,10 @@ let bq6 = v(xchan.bq6)
 let bq7 = v(xchan.bq7)
 let bq8 = v(xchan.bq8)
 wrdata settle.txt bi0 bi1 bi2 bi3 bi4 bi5 bi6 bi7 bi8 bq0 bq1 bq2 bq3 bq4 bq5 bq6 bq7 bq8
+
+* on-chip supply, for the ripple after each strobe
+let vcc = v(vcc)
+wrdata vcc.txt vcc
 shell python3 -c "import time; print('function_wall_s', chr(61), round(time.time() - float(open('wall_start.txt').read()), 1))"
 .endc
 .end

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import skrf
 
-from measure import spicedata, stability, tone, vectorsum, waveform
+from measure import impedance, spicedata, stability, tone, vectorsum, waveform
 from measure.spicedata import MeasureError
 
 STATES = 16
@@ -20,6 +20,9 @@ STABILITY_BAND = (50e9, 70e9)
 # grid fine enough for the output's common-mode resonance near 140 GHz
 STABILITY_FLOOR = 10e9
 STABILITY_POINTS = 50
+SUPPLY_RAILS = (("vcc", "z_vcc"), ("vdig", "z_vdig"))
+SUPPLY_BAND = (0.1e9, 100e9)
+RF_FREQUENCY = 60e9
 
 
 def note(text):
@@ -239,6 +242,29 @@ def function(directory, options):
         raise MeasureError(f"{path}: no base net moved by more than {SETTLE_TOLERANCE * 1e3:.3g} mV after any strobe")
     note(f"slowest base settling: {where[0]} after the strobe of state {where[1]}")
     figures["base_settle_ns"] = slowest * 1e9
+
+    # on-chip vcc from each strobe to its state's tone, which rides on vcc too
+    path = directory / "vcc.txt"
+    rail = spicedata.read(path, ("time", "vcc"))
+    time = rail["time"]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time falls")
+    last = np.append(np.diff(time) > 0, True)
+    time, vcc = time[last], rail["vcc"][last]
+    worst, where = -1.0, None
+    for state in range(options.states):
+        strobe = options.t0 + state * options.hold
+        end = strobe + options.hold - options.tone
+        if not (time[0] <= strobe and end <= time[-1]):
+            raise MeasureError(f"{path}: state {state} ({strobe:.4g} to {end:.4g} s) lies outside the record")
+        inside = vcc[(time >= strobe) & (time <= end)]
+        if len(inside) < 2:
+            raise MeasureError(f"{path}: fewer than two points between the strobe of state {state} and its tone")
+        ripple = float(np.max(inside) - np.min(inside))
+        if ripple > worst:
+            worst, where = ripple, state
+    note(f"largest vcc ripple after the strobe of state {where}")
+    figures["vcc_ripple_mv"] = worst * 1e3
     return figures
 
 
@@ -303,6 +329,29 @@ def loop_stability(directory, options):
     return figures
 
 
+def supply_impedance(directory, options):
+    figures = {}
+    for rail, stem in SUPPLY_RAILS:
+        path = directory / f"{stem}.txt"
+        data = spicedata.read(path, ("frequency", "z"))
+        frequency = np.real(data["frequency"])
+        magnitude = np.abs(complex_vector(data, "z", path))
+        if frequency[0] > SUPPLY_BAND[0] * (1 + 1e-6) or frequency[-1] < SUPPLY_BAND[1] * (1 - 1e-6):
+            raise MeasureError(f"{path}: the sweep ({frequency[0] / 1e9:g} to {frequency[-1] / 1e9:g} GHz) "
+                               f"does not cover {SUPPLY_BAND[0] / 1e9:g} to {SUPPLY_BAND[1] / 1e9:g} GHz")
+        try:
+            centre, height = impedance.peak(frequency, magnitude)
+            figures[f"{rail}_z_peak_ohm"] = height
+            figures[f"{rail}_z_peak_freq_ghz"] = centre / 1e9
+            if rail == "vcc":
+                figures["vcc_z_60_ohm"] = impedance.at(frequency, magnitude, RF_FREQUENCY)
+            else:
+                figures["vdig_q"] = impedance.quality(frequency, magnitude)
+        except MeasureError as error:
+            raise MeasureError(f"{path}: {error}") from None
+    return figures
+
+
 BENCHES = {
     "sparam": sparam,
     "rf_stability": rf_stability,
@@ -311,6 +360,7 @@ BENCHES = {
     "function": function,
     "startup": startup,
     "stability": loop_stability,
+    "supply_impedance": supply_impedance,
 }
 
 

@@ -64,7 +64,7 @@ def control_words(deck):
     return int(match[1]), int(match[2])
 
 
-@pytest.mark.parametrize("deck, state", [("compression.sp", 2), ("operating.sp", 0)])
+@pytest.mark.parametrize("deck, state", [("compression.sp", 2), ("operating.sp", 0), ("supply_impedance.sp", 0)])
 def test_fixed_state_benches(deck, state):
     ctl_i, ctl_q = states.controls(state)
     assert control_words(deck) == (states.as_word(ctl_i), states.as_word(ctl_q))

@@ -189,9 +189,11 @@ BASES = [f"b{side}{cell}" for side in "iq" for cell in range(9)]
 TIMING = ("--t0", "5e-9", "--hold", "20e-9")
 # one 0.35 V step of a 1 ns time constant settles within 5 mV in ln(70) ns
 STEP = [(1, "bq0", 0.35, 1e-9, 0.0)]
+# state, depth of the supply's dip after its strobe
+DIPS = [(2, 12e-3)]
 
 
-def function_files(directory, errors, t0=5e-9, hold=20e-9, emf=0.02, tail=0.0, steps=STEP, bases=BASES):
+def function_files(directory, errors, t0=5e-9, hold=20e-9, emf=0.02, tail=0.0, steps=STEP, bases=BASES, dips=DIPS):
     # sparse while a state settles, 1 ps steps while its tone runs
     time, phase = [np.linspace(0, t0, 5)], [np.zeros(5)]
     for state, error in enumerate(errors):
@@ -212,6 +214,16 @@ def function_files(directory, errors, t0=5e-9, hold=20e-9, emf=0.02, tail=0.0, s
         level[base] += size * (1 - np.exp(-moved / constant))
     write(directory / "settle.txt", [("time", time), *level.items()])
 
+    # vcc dips for 1 ns after a strobe, and a 30 mV tone at 60 GHz rides on it in the last 0.5 ns of every state
+    tones = [np.arange(t0 + (state + 1) * hold - 0.5e-9, t0 + (state + 1) * hold, 2e-12) for state in range(len(errors))]
+    time = np.unique(np.concatenate([np.arange(0, t0 + len(errors) * hold + 25e-12, 50e-12), *tones]))
+    since = (time - t0) % hold
+    vcc = 2.5 + np.where(since > hold - 0.5e-9, 15e-3 * np.sin(OMEGA * time), 0.0)
+    for state, depth in dips:
+        strobe = t0 + state * hold
+        vcc -= np.where((time > strobe + 0.2e-9) & (time < strobe + 1.2e-9), depth, 0.0)
+    write(directory / "vcc.txt", [("time", time), ("vcc", vcc)])
+
 
 def test_function(capsys, tmp_path):
     function_files(tmp_path, FOUR_POINT_TWO)
@@ -221,6 +233,7 @@ def test_function(capsys, tmp_path):
         "states_in_place": 16,
         "phase_rms_function_deg": pytest.approx(4.2, abs=0.01),
         "base_settle_ns": pytest.approx(np.log(70), abs=0.01),
+        "vcc_ripple_mv": pytest.approx(12.0, abs=1e-6),
     }
 
     errors = np.zeros(16)
@@ -242,6 +255,30 @@ def test_function_takes_the_slowest_base(capsys, tmp_path, slow, fast):
     out = capsys.readouterr().out
     assert f"base_settle_ns = {1.2 * np.log(70):.4f}" in out
     assert f"slowest base settling: {slow[1]} after the strobe of state {slow[0]}" in out
+
+
+@pytest.mark.parametrize("dips, worst", [([(3, 20e-3), (11, 35e-3)], (11, 35.0)), ([(3, 35e-3), (11, 20e-3)], (3, 35.0))])
+def test_function_vcc_ripple_is_the_largest_before_the_tones(capsys, tmp_path, dips, worst):
+    function_files(tmp_path, np.zeros(16), dips=dips)
+    assert post.main(["function", "--dir", str(tmp_path), *TIMING]) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert f"vcc_ripple_mv = {worst[1]:g}" in out
+    assert f"largest vcc ripple after the strobe of state {worst[0]}" in out
+
+
+def test_function_vcc_record(capsys, tmp_path):
+    function_files(tmp_path, np.zeros(16))
+    # the record ends 170 ns in, inside state 8
+    lines = (tmp_path / "vcc.txt").read_text().splitlines()
+    (tmp_path / "vcc.txt").write_text("\n".join(lines[:1] + [line for line in lines[1:] if float(line.split()[0]) < 170e-9]) + "\n")
+    fails(capsys, "function", tmp_path, "vcc.txt: state 8 (1.65e-07 to 1.845e-07 s) lies outside the record", *TIMING)
+
+    function_files(tmp_path, np.zeros(16))
+    write(tmp_path / "vcc.txt", [("time", np.linspace(0, 400e-9, 11)), ("v(vcc)", np.ones(11))])
+    fails(capsys, "function", tmp_path, "vcc.txt: no vector vcc", *TIMING)
+
+    (tmp_path / "vcc.txt").unlink()
+    fails(capsys, "function", tmp_path, "vcc.txt: no such file", *TIMING)
 
 
 def test_function_base_still_moving_at_the_tone(capsys, tmp_path):
@@ -452,3 +489,90 @@ def test_function_repeated_time_points(capsys, tmp_path):
     lines[index], lines[index + 1] = lines[index + 1], lines[index]
     (tmp_path / "settle.txt").write_text("\n".join(lines) + "\n")
     fails(capsys, "function", tmp_path, "settle.txt: time falls", *TIMING)
+
+
+# supply impedance
+
+SWEEP = np.logspace(8, 11, 3001)
+
+
+def tank(frequency, resistance, inductance, capacitance):
+    # parallel rlc: peak resistance at 1/(2 pi sqrt(lc)), q = r sqrt(c/l)
+    omega = 2 * np.pi * frequency
+    return 1 / (1 / resistance + 1 / (1j * omega * inductance) + 1j * omega * capacitance)
+
+
+def supply_files(directory, vcc, vdig, frequency=SWEEP):
+    write(directory / "z_vcc.txt", [("frequency", frequency), ("z", vcc)])
+    write(directory / "z_vdig.txt", [("frequency", frequency), ("z", vdig)])
+
+
+def test_supply_impedance(capsys, tmp_path):
+    # 7 ohm at 1.30 GHz with q = 1.71 on vcc, 31.6 ohm at 5.03 GHz with q = 2 on vdd_dig
+    vcc = tank(SWEEP, 7.0, 0.5e-9, 30e-12)
+    supply_files(tmp_path, vcc, tank(SWEEP, 10 * np.sqrt(10), 0.5e-9, 2e-12))
+    code, figures, _ = run(capsys, "supply_impedance", tmp_path)
+    assert code == 0
+    assert figures == pytest.approx({
+        "vcc_z_peak_ohm": 7.0, "vcc_z_peak_freq_ghz": 1.2995, "vcc_z_60_ohm": float(np.abs(tank(60e9, 7.0, 0.5e-9, 30e-12))),
+        "vdig_z_peak_ohm": 31.62, "vdig_z_peak_freq_ghz": 5.0329, "vdig_q": 2.0,
+    }, rel=2e-3)
+    assert figures["vcc_z_60_ohm"] == pytest.approx(0.0884, rel=1e-2)
+
+
+def resonance(frequency, resistance, q, centre):
+    impedance = resistance / q
+    omega = 2 * np.pi * centre
+    return tank(frequency, resistance, impedance / omega, 1 / (impedance * omega))
+
+
+@pytest.mark.parametrize("low, high", [(12.0, 6.0), (6.0, 12.0)])
+def test_supply_impedance_takes_the_higher_peak(capsys, tmp_path, low, high):
+    # tanks at 0.5 and 30 GHz in series, far enough apart to leave each other's peak alone
+    twin = resonance(SWEEP, low, 5, 0.5e9) + resonance(SWEEP, high, 5, 30e9)
+    quad = resonance(SWEEP, 4 * low, 4, 0.5e9) + resonance(SWEEP, 4 * high, 8, 30e9)
+    supply_files(tmp_path, twin, quad)
+    code, figures, _ = run(capsys, "supply_impedance", tmp_path)
+    assert code == 0
+    assert figures["vcc_z_peak_ohm"] == pytest.approx(12.0, rel=5e-3)
+    assert figures["vcc_z_peak_freq_ghz"] == pytest.approx(0.5 if low > high else 30.0, rel=5e-3)
+    assert figures["vdig_z_peak_ohm"] == pytest.approx(48.0, rel=5e-3)
+    assert figures["vdig_z_peak_freq_ghz"] == pytest.approx(0.5 if low > high else 30.0, rel=5e-3)
+    assert figures["vdig_q"] == pytest.approx(4.0 if low > high else 8.0, rel=1e-2)
+
+
+def test_supply_impedance_failures(capsys, tmp_path):
+    good = tank(SWEEP, 7.0, 0.5e-9, 30e-12)
+    supply_files(tmp_path, good, good)
+    (tmp_path / "z_vdig.txt").unlink()
+    fails(capsys, "supply_impedance", tmp_path, "z_vdig.txt: no such file")
+
+    supply_files(tmp_path, good, np.abs(good))
+    fails(capsys, "supply_impedance", tmp_path, "z_vdig.txt: vector z is real")
+
+    supply_files(tmp_path, good, good)
+    (tmp_path / "z_vcc.txt").write_text((CASES / "wrdata_nan.txt").read_text())
+    fails(capsys, "supply_impedance", tmp_path, "z_vcc.txt, line 3: a value is NaN")
+
+    supply_files(tmp_path, good, good)
+    write(tmp_path / "z_vcc.txt", [("frequency", SWEEP), ("zvcc", good)])
+    fails(capsys, "supply_impedance", tmp_path, "z_vcc.txt: no vector z")
+
+    short = SWEEP[SWEEP < 70e9]
+    supply_files(tmp_path, tank(short, 7.0, 0.5e-9, 30e-12), tank(short, 7.0, 0.5e-9, 30e-12), frequency=short)
+    fails(capsys, "supply_impedance", tmp_path, "does not cover 0.1 to 100 GHz")
+
+    # still rising at 100 GHz, so its peak lies beyond the sweep
+    supply_files(tmp_path, tank(SWEEP, 7.0, 0.5e-9, 3e-15), good)
+    fails(capsys, "supply_impedance", tmp_path, "z_vcc.txt: the highest |Z| lies at the sweep's edge")
+
+    # a tank of q = 0.25 at 0.3 GHz falls to half power only below 0.1 GHz
+    supply_files(tmp_path, good, resonance(SWEEP, 5.0, 0.25, 0.3e9))
+    fails(capsys, "supply_impedance", tmp_path, "z_vdig.txt: the lower half-power edge")
+
+    supply_files(tmp_path, good, resonance(SWEEP, 5.0, 0.5, 80e9))
+    fails(capsys, "supply_impedance", tmp_path, "z_vdig.txt: the upper half-power edge")
+
+    # q = 400 spans fewer grid points than its own half-power band needs
+    supply_files(tmp_path, good, resonance(SWEEP, 4000.0, 400, 5e9))
+    fails(capsys, "supply_impedance", tmp_path, "z_vdig.txt: the peak at 5 GHz is narrower than the grid")
