@@ -34,11 +34,8 @@ rln out_n 0 50
 .param word_i=73 word_q=292
 .include $ROOT/bench/controls.sp
 
-* on-chip supply decoupling of the channel, 24 pf
-xdec1 vcc 0 cap_cmim w=64u l=64u
-xdec2 vcc 0 cap_cmim w=64u l=64u
-xdec3 vcc 0 cap_cmim w=64u l=64u
-xdec4 vcc 0 cap_cmim w=64u l=64u
+* on-chip supply decoupling of the channel
+xdec vcc vdd_dig 0 decoupling
 
 * 80 tail units on the opened helper loop, as many as the input and output tails hold,
 * collectors near the pair emitters

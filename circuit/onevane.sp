@@ -85,10 +85,7 @@ cw_bq5 bq5 gnd 2f
 cw_bq6 bq6 gnd 2f
 cw_bq7 bq7 gnd 2f
 cw_bq8 bq8 gnd 2f
-* supply decoupling, 24 pf on vcc against the bond wire's 0.5 nh
-xdec1 vcc gnd cap_cmim w=64u l=64u
-xdec2 vcc gnd cap_cmim w=64u l=64u
-xdec3 vcc gnd cap_cmim w=64u l=64u
-xdec4 vcc gnd cap_cmim w=64u l=64u
-xdec_dig vdd_dig gnd cap_cmim w=36u l=36u $ 2 pf
+
+* supply decoupling, damped against the bond wires
+xdec vcc vdd_dig gnd decoupling
 .ends onevane

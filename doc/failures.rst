@@ -471,3 +471,36 @@ crossing. The sweep now stops at the first level whose gain, estimated in the de
 files and fails if no level reaches it. fast_cold runs five levels, slow_cold six, tt
 seven, fast_hot eight and slow_hot all nine, and the five P1dB figures did not move.
 A test runs the deck's sweep on a tanh limiter whose compression is known.
+
+Supply resonance of the bond wires
+----------------------------------
+
+The first supply network held 24 pF of cap_cmim on vcc and 2 pF on vdd_dig, undamped,
+behind the 0.5 nH and 0.2 ohm of each bond wire. The supply_impedance bench (1 A into the
+on-chip rail, state 0, schematic with the array extracted, five corners) read a vcc peak
+of 37.0 to 39.9 ohm at 1.27 to 1.40 GHz (38.5 ohm at 1.33 GHz at tt), and a vdd_dig peak
+of 311 to 407 ohm near 5 GHz with a Q of 19 to 27. In the function bench at tt each
+strobe rang vcc at 1.33 GHz with 9.3 mV peak to peak, still 2 mV from 4 to 8 ns after the
+strobe. vcc read 0.11 ohm at 60 GHz only because cap_cmim has no plate inductance. The
+same four plates as cap_rfcmim with their widest feed read 2.7 ohm there.
+
+A run with the decoupling removed gave the channel's own load on vcc, about 70 ohm and
+4 pF near 1.3 GHz, falling to about 4 ohm at 60 GHz. Candidate networks were combined with
+that load by superposition in scratch runs outside the repository. A bulk of 22 pF behind
+5 ohm still peaked at 7.4 ohm at tt and 7.9 ohm at fast_cold, and 30 pF was taken. Each
+rail now keeps a small undamped part and puts a bulk about four times larger behind a
+resistor near the least-peak value for its wire and undamped part (3 pF and 30 pF behind
+5.4 ohm on vcc, 0.5 pF and 2 pF behind 22 ohm on vdd_dig). The undamped vcc part is five
+20 um cap_rfcmim, which resonate near 60 GHz with their own plate inductance. The same
+bench now reads a vcc peak of 5.8 to 6.6 ohm at 1.4 to 2.0 GHz, 0.11 to 0.25 ohm at
+60 GHz, and a vdd_dig Q of 0.75 to 1.14 (peak 26 to 30 ohm). The strobe ripple on vcc at
+tt fell to 6.0 mV, and under 0.1 mV remains 2 ns after the strobe. At tt the sparam
+figures did not move in their fourth digit, and the least common-mode mu above 10 GHz in
+the rf_stability bench rose from 1.072 at 10 GHz to 1.176 at 129 GHz.
+
+The first bulk put half of its 30 pF in 84 thick-oxide NMOS devices under four 50 um
+MIMs, which halved its area for about the same impedance. The start-up bench's 10 ms ramp
+then cut its time step from about 1.8 V of supply on and had not finished after
+20 minutes, against 71 s with the first network. In scratch runs of that ramp alone up to
+1.9 V, the bulk in MIM alone took 41 s, the NMOS bulk 140 s, and PMOS devices in place of
+the NMOS had not finished after 170 s. The bulk is now MIM alone, at 20,000 um2.

@@ -10,7 +10,7 @@ SPEC = importlib.util.spec_from_file_location("model_bench", ROOT / "bench/model
 bench = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(bench)
 
-BLOCKS = {"input_gm", "quarter_wave", "base_driver", "output_stage", "vga_array", "bias"}
+BLOCKS = {"input_gm", "quarter_wave", "base_driver", "output_stage", "vga_array", "bias", "decoupling"}
 DECKS = ["paths", "front", "output"]
 
 CHANNEL = """* test channel

@@ -15,10 +15,7 @@ xbias vcc 0 vb_tail vb_in vb_on vb_off bias
 
 * supplies through the bond wires, with the channel's decoupling
 .include $ROOT/bench/supply.sp
-xdec1 vcc 0 cap_cmim values=channel
-xdec2 vcc 0 cap_cmim values=channel
-xdec3 vcc 0 cap_cmim values=channel
-xdec4 vcc 0 cap_cmim values=channel
+xdec vcc vdd_dig 0 decoupling
 
 * sum nets driven at the supply level, at the array's edge
 vs_p sum_p 0 dc {vdd} ac 0 sin({vdd} 0 60e9)

@@ -77,11 +77,7 @@ xbias vcc 0 vb_tail vb_in vb_on vb_off bias
 
 * supplies through the bond wires, with the channel's decoupling
 .include $ROOT/bench/supply.sp
-xdec1 vcc 0 cap_cmim values=channel
-xdec2 vcc 0 cap_cmim values=channel
-xdec3 vcc 0 cap_cmim values=channel
-xdec4 vcc 0 cap_cmim values=channel
-xdec_dig vdd_dig 0 cap_cmim values=channel
+xdec vcc vdd_dig 0 decoupling
 
 * drives, one half's current into each path at the input pair's collectors
 ii_p gm_i_p 0 dc 0 ac 0

@@ -38,7 +38,7 @@ is the kit's cap_rfcmim, with its plate inductance and bottom-plate path. Each R
 between blocks is a TopMetal1 pi section (circuit/route.sp, 0.5 pH/um, the kit's area and
 edge capacitance and sheet resistance) with its length from the floor plan below. The
 benches feed vcc and vdd_dig through 0.5 nH and 0.2 ohm of bond wire and pad
-(bench/supply.sp), and the IP holds 24 pF of MIM decoupling on vcc and 2 pF on vdd_dig.
+(bench/supply.sp), against the damped decoupling described under Supply network.
 
 | spiral | block | outer (um) | width (um) | spacing (um) | turns | L (pH) | C to substrate, each end (fF) | Q at 60 GHz |
 |---|---|---|---|---|---|---|---|---|
@@ -48,6 +48,24 @@ benches feed vcc and vdd_dig through 0.5 nH and 0.2 ohm of bond wire and pad
 | output collector, each side | output_stage | 54 | 8 | 2 | 2 | 152 | 10.5 | 15 |
 
 The two-turn spirals also carry 0.5 and 0.8 fF across their ends from the underpass.
+
+### Supply network
+
+Each bond wire rings with the capacitance on chip, so each rail keeps a small undamped
+part and puts a bulk about four times larger behind a resistor (circuit/decoupling.sp).
+The resistor is near the value that gives the least peak for the wire against the
+undamped part and the channel's own load.
+
+| rail | undamped | damped bulk | damping |
+|---|---|---|---|
+| vcc | 3 pF, five 20 um cap_rfcmim under the output stage, resonant near 60 GHz with their own plate inductance | 30 pF, four 71 um cap_cmim | 5.4 ohm rsil, 10 um wide |
+| vdd_dig | 0.5 pF, one 18 um cap_cmim | 2 pF, one 36 um cap_cmim | 22 ohm rsil, 2 um wide |
+
+On the schematic with the array extracted (`signoff sim signoff/onevane.toml
+supply_impedance` at the five corners, state 0), vcc peaks at 5.8 to 6.6 ohm between 1.4
+and 2.0 GHz and reads 0.11 to 0.25 ohm at 60 GHz. vdd_dig peaks at 26 to 30 ohm between
+5.2 and 7.4 GHz with a Q of 0.75 to 1.14. In the function bench at tt a strobe moves the
+on-chip vcc by 6.0 mV peak to peak (vcc_ripple_mv), and under 0.1 mV remains after 2 ns.
 
 ### Common mode
 
@@ -84,9 +102,11 @@ operating point to NaN during gmin stepping at some corners and states, and the 
 The drawn array (40 x 57 um) is the reference. The input pair and the pi section sit
 above it, on the side of its emitter buses, and the output stage to its right, with its
 two sum-node spirals at the array's top and bottom right corners, where sum_p and sum_n
-leave the array 53 um apart. The base drivers stand in a column on the array's left, and
-the bias block and the supply decoupling below it. Coordinates are of each block's
-centre, in um, from the array's lower left corner.
+leave the array 53 um apart. The base drivers stand in a column on the array's left, with
+the vdd_dig decoupling beside them. The bias block and the damped vcc bulk lie below the
+array, and the undamped vcc MIMs in a row between the bulk and the output stage's lower
+spirals, close to the collectors' return. Coordinates are of each block's centre, in um,
+from the array's lower left corner.
 
 | block | centre (x, y) | size |
 |---|---|---|
@@ -98,7 +118,10 @@ centre, in um, from the array's lower left corner.
 | sum-node spirals | 70, 75 and 70, -20 | 37 x 37 each |
 | output collector spirals | 140, 60 and 140, -5 | 54 x 54 each |
 | base drivers, 18 | -30, 28 | 30 x 120 |
-| bias and decoupling | 40, -90 | 200 x 80 |
+| bias | -5, -102 | 110 x 80 |
+| vcc decoupling, undamped MIMs | 125, -50 | 108 x 20 |
+| vcc decoupling, damped bulk | 126, -134 | 144 x 144 |
+| vdd_dig decoupling | -76, -12 | 58 x 40 |
 
 | route | from, to | length (um) |
 |---|---|---|
@@ -255,6 +278,12 @@ side, a common-mode current kick into both outputs, and the ratio of the ring's 
 1 ns later to its start, which must show a decaying ring. `python3 model/records.py
 --section kick` reruns that section alone. The kick bench has no row, so `signoff run`
 leaves it out.
+
+The supply bench (`signoff sim signoff/onevane.toml supply_impedance --corner tt`) drives
+1 A into the on-chip vcc and then into vdd_dig, from 0.1 to 100 GHz in state 0, and prints
+each rail's peak impedance and its frequency, vcc's impedance at 60 GHz and vdd_dig's Q,
+taken as the peak's frequency over its half-power bandwidth. It has no row either and
+takes about 30 s a corner.
 
 `make datasheet` redraws the plots in doc/ from runs at tt with the array extracted, and
 `make touchstone` writes one .s2p file a state, 1 to 200 GHz at 100 ohm differential,
