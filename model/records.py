@@ -3,8 +3,8 @@
 Runs the model bench and the transistor compression bench through signoff, then the
 fitted model over 50 to 70 GHz and through an input power sweep of every state, and
 writes doc/records.rst. The kick bench, the transistor channel's common-mode ring into a
-floating load, and the stability bench in both spiral forms run at the same corners. A
-step that fails is recorded with its message.
+floating load, the stability bench in both spiral forms and the supply bench run at the
+same corners. A step that fails is recorded with its message.
 """
 import argparse
 import csv
@@ -246,20 +246,61 @@ def stability_records(corners, jobs, out):
     return lines, failures
 
 
+SUPPLY_TITLE = "Supply impedance on chip"
+SUPPLY_FIGURES = ["vcc_z_peak_ohm", "vcc_z_peak_freq_ghz", "vcc_z_60_ohm", "vdig_z_peak_ohm",
+                  "vdig_z_peak_freq_ghz", "vdig_q"]
+
+
+def supply_records(corners, jobs, out):
+    """Section of the supply bench's peak impedance of each rail, and its failures."""
+    folder = out / "supply"
+    if folder.exists():
+        shutil.rmtree(folder)
+    sim = ["signoff", "sim", "signoff/onevane.toml", "supply_impedance", "--corner", ",".join(corners),
+           "--samples", "0", "-j", str(jobs), "--out", str(folder)]
+    status = run(sim, out / "supply.log")
+    failures = [] if status == 0 else [f"``{' '.join(sim)}`` exited with {status}; see its log"]
+
+    rows = []
+    for corner in corners:
+        try:
+            figures = printed(folder / "spec/supply_impedance" / corner / "post.log", SUPPLY_FIGURES)
+        except (MeasureError, OSError, ValueError) as error:
+            failures.append(f"{corner}: {error}")
+            continue
+        rows.append([corner, f"{figures['vcc_z_peak_ohm']:.2f} at {figures['vcc_z_peak_freq_ghz']:.2f}",
+                     f"{figures['vcc_z_60_ohm']:.3f}", f"{figures['vdig_z_peak_ohm']:.1f} at {figures['vdig_z_peak_freq_ghz']:.2f}",
+                     f"{figures['vdig_q']:.2f}"])
+
+    lines = [SUPPLY_TITLE, "-" * len(SUPPLY_TITLE), "",
+             "An AC current into the on-chip vcc, and in a second run into vdd_dig, with the channel",
+             "in state 0 and fed through the pads and bond wires of bench/supply.sp, from 0.1 to",
+             "100 GHz. Each peak is given with its frequency in GHz, and vdd_dig's Q is the peak's",
+             "frequency over its half-power bandwidth. These figures are transistor-level, with the",
+             "drawn steering array extracted and the other blocks from their schematics, from",
+             f"``{' '.join(sim[:-2])} --out build/records/supply`` (bench/supply_impedance.sp), run by",
+             "``make records``.", ""]
+    lines += table(["corner", "vcc peak (ohm)", "vcc at 60 GHz (ohm)", "vdd_dig peak (ohm)", "vdd_dig Q"], rows)
+    if failures:
+        lines += ["Failures of this run:", ""] + [f"- {failure}" for failure in failures] + [""]
+    return lines, failures
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("-j", "--jobs", type=int, default=4)
     parser.add_argument("--out", default="build/records")
     parser.add_argument("--doc", default="doc/records.rst")
-    parser.add_argument("--section", choices=["all", "kick", "stability"], default="all",
-                        help="kick or stability reruns that section's benches alone and replaces it in the records")
+    parser.add_argument("--section", choices=["all", "kick", "stability", "supply"], default="all",
+                        help="kick, stability or supply reruns that section's bench alone and replaces it in the records")
     options = parser.parse_args()
     corners = options.corners.split(",")
     out = ROOT / options.out
     if options.section != "all":
         out.mkdir(parents=True, exist_ok=True)
-        section, failures = {"kick": kick_records, "stability": stability_records}[options.section](corners, options.jobs, out)
+        sections = {"kick": kick_records, "stability": stability_records, "supply": supply_records}
+        section, failures = sections[options.section](corners, options.jobs, out)
         try:
             text = splice((ROOT / options.doc).read_text(), section)
         except (MeasureError, OSError) as error:
@@ -350,12 +391,15 @@ def main():
     lines += section
     section, stability_failures = stability_records(corners, options.jobs, out)
     lines += section
+    section, supply_failures = supply_records(corners, options.jobs, out)
+    lines += section
 
     lines += ["Failures", "--------", ""]
     lines += [f"- {failure}" for failure in failures] if failures else ["None in this run."]
     (ROOT / options.doc).write_text("\n".join(lines).rstrip() + "\n")
-    print(f"wrote {options.doc}, {len(failures) + len(kick_failures) + len(stability_failures)} failures")
-    return 1 if failures or kick_failures or stability_failures else 0
+    later = kick_failures + stability_failures + supply_failures
+    print(f"wrote {options.doc}, {len(failures) + len(later)} failures")
+    return 1 if failures or later else 0
 
 
 if __name__ == "__main__":
