@@ -18,7 +18,9 @@ xdut in_p in_n out_p out_n vcc vdd_dig 0
 .param word_i=73 word_q=292
 .include $ROOT/bench/controls.sp
 
-.options method=gear reltol=1e-4
+* noopiter: at tt plain newton and the stepping from its iterate both fail, and the run
+* fell back to a transient operating point; gmin stepping from the junction guess converges
+.options method=gear reltol=1e-4 noopiter
 .control
 set num_threads=1
 set wr_singlescale

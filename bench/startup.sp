@@ -32,24 +32,6 @@ set wr_singlescale
 set wr_vecnames
 save v(xdut.xbias.ptat_top) v(vcc) v(xdut.vb_on) v(xdut.vb_off) v(xdut.vb_in) v(xdut.vb_tail) vsup#branch
 
-* working point
-* each rail is judged by its drop below vcc, because vb_on stuck at vcc would read only
-* about 12 % above its working voltage, while its drop falls to 0
-op
-let vr_point = v(xdut.xbias.ptat_top)
-let on_point = v(vcc) - v(xdut.vb_on)
-let off_point = v(vcc) - v(xdut.vb_off)
-let in_point = v(vcc) - v(xdut.vb_in)
-let supply_ma = -1e3 * i(vsup)
-echo "working point: vr $&vr_point V, vb_on $&on_point V, vb_off $&off_point V and vb_in $&in_point V below vcc"
-echo "working point: vb_tail $&v(xdut.vb_tail) V, supply $&supply_ma mA"
-setplot new
-let point = 0
-let vr = op1.vr_point
-let drop_on = op1.on_point
-let drop_off = op1.off_point
-let drop_in = op1.in_point
-wrdata workpoint.txt vr drop_on drop_off drop_in
 let supply_final = @vsup[dc]
 set vdd_final = "$&supply_final"
 
@@ -93,5 +75,29 @@ let drop_on = v(vcc) - v(xdut.vb_on)
 let drop_off = v(vcc) - v(xdut.vb_off)
 let drop_in = v(vcc) - v(xdut.vb_in)
 wrdata startup_held_off.txt vr drop_on drop_off drop_in
+
+* working point, last
+* with the channel's whole load plain newton and the stepping from its iterate both fail at
+* tt, so the stepping starts from the junction guess (noopiter). that option also stops the
+* uic runs above at their first time point, so it is set only here, after them.
+alterparam held=0
+reset
+option noopiter
+op
+let vr_point = v(xdut.xbias.ptat_top)
+let on_point = v(vcc) - v(xdut.vb_on)
+let off_point = v(vcc) - v(xdut.vb_off)
+let in_point = v(vcc) - v(xdut.vb_in)
+let supply_ma = -1e3 * i(vsup)
+echo "working point: vr $&vr_point V, vb_on $&on_point V, vb_off $&off_point V and vb_in $&in_point V below vcc"
+echo "working point: vb_tail $&v(xdut.vb_tail) V, supply $&supply_ma mA"
+set working = $curplot
+setplot new
+let point = 0
+let vr = {$working}.vr_point
+let drop_on = {$working}.on_point
+let drop_off = {$working}.off_point
+let drop_in = {$working}.in_point
+wrdata workpoint.txt vr drop_on drop_off drop_in
 .endc
 .end
