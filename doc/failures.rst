@@ -504,3 +504,66 @@ then cut its time step from about 1.8 V of supply on and had not finished after
 20 minutes, against 71 s with the first network. In scratch runs of that ramp alone up to
 1.9 V, the bulk in MIM alone took 41 s, the NMOS bulk 140 s, and PMOS devices in place of
 the NMOS had not finished after 170 s. The bulk is now MIM alone, at 20,000 um2.
+
+Spiral inductance above its geometry below the band
+---------------------------------------------------
+
+The released spiral subcircuit put the whole loss for Q = 15 at 60 GHz into a series
+square-root ladder, whose branch inductances add below their corners. The emitter shunt
+spiral read 496 pH at 1 GHz and 388 pH at 10 GHz against its current-sheet 353 pH, and
+every spiral about 40 % more at 1 GHz. A TopMetal2 track's own skin loss at 60 GHz is only
+2.9 to 3.1 times its DC resistance (a 0.37 um skin depth round a 3 um thick cross-section),
+where Q = 15 asks for 12.6 times in the emitter shunt. The ladder now carries only the
+track's skin loss, fitted to the strip's resistance from 10 to 200 GHz within 2.5 %, and a
+substrate branch at each end (the oxide in series with a resistance) carries the rest,
+sized for Q = 15 in the spiral's own connection. Every spiral now reads within 4.5 % of its
+current-sheet value at 1 GHz and exactly that value at 60 GHz (measure/inductor.py,
+checked in ngspice by tests/test_inductor.py).
+
+Of the two substrate resistances that give Q = 15, the higher one (1.3 kohm for the
+emitter shunt, 1.2 kohm for the collector spiral) would leave the oxide capacitance as a
+resistance in series at 60 GHz, so that the 15.7 fF at each end of the emitter shunt
+would act as about 0.3 fF. The lower one (10 and 37 ohm) keeps it a capacitance, as the
+geometry gives it, and is taken. The one-turn sum-node spirals have only 4.2 fF at each
+end, whose branch can lower Q to no less than about 25, so their substrate branch takes
+its most (626 ohm) and 0.42 ohm of crowding resistance in the track the rest. The
+released ladder is kept as the series form (spiral_form = 1), and the records run the
+stability bench in both forms.
+
+In its own connection the released emitter shunt had a Q of 8.7, lowered by its own
+capacitance near its 93 GHz self-resonance, and the collector spiral 11.3. With both at
+15 the sparam bench at tt (schematic, array extracted) read 86.7 degrees between states
+4 and 0 and 3.25 degrees of RMS phase error at 60 GHz, against 90.6 and 2.97 before.
+The pi section's MIMs went from 6.3 to 6.5 um, which gave 90.0 degrees, 0.21 dB between
+the paths and 2.95 degrees at tt, and 2.92 to 3.62 degrees over the five corners. A
+larger pi spiral (61 to 61.5 um) met 90 degrees too, but with 0.43 to 0.52 dB between the
+paths.
+
+Common-mode resonance of the output near 140 GHz
+------------------------------------------------
+
+On a grid of 100 points a decade the least common-mode mu of the released channel above
+10 GHz was 1.0295 at 138 GHz at fast_cold and 1.103 at 135 GHz at fast_hot (rf_stability
+in the series spiral form, schematic with the array extracted), with the output's
+common-mode reflection near 0.96. Scratch decks of state 0 at fast_cold traced it to the
+output pair. In common mode the emitters are held only by the tail node, which is mostly
+the collector capacitance of the eight Nx = 8 tail devices and swamps the 10 ohm damper,
+so the pair's base shows a negative resistance. The base coupling capacitor's plate
+inductance (about 14 pH) and the 30 um feed route (about 15 pH) ring against the base
+capacitance there, and the collectors see it through Cbc and the cross-coupled
+neutralisation, which add in common mode. An ideal current source in place of the tail
+devices lifted the minimum to 1.37, and an ideal base coupling capacitor or a feed route
+without inductance moved the dip to 163 to 166 GHz, where it fell below 1.02.
+
+The pair's emitters now meet at their own node, damped by 5 ohm through 0.6 pF, and the
+tail devices sit behind 25 ohm, which costs them 0.4 V of their 0.9 V Vce at slow_hot. The
+collector spirals meet at a common end fed from vcc through 3 ohm, which damps the
+output's common mode below the band, where the least common-mode mu had been 1.07 to 1.13
+at 10 GHz. The least common-mode mu from 10 GHz up is now 1.25 or more at every corner in
+both spiral forms, and the in-band figures moved by at most 0.11 dB of average gain. A
+larger common-end resistance lowers the collectors further, and their added Cbc moves the
+neutralisation off at 60 GHz.
+
+8 ohm at the collector spirals' common end with 0.47 pF across it also lifted the
+differential mu at 10 to 14 GHz from 1.08 to 1.31 or more in state-0 scratch decks, but
+cost 0.10 to 0.19 dB of gain at 60 GHz and 0.14 to 0.21 dB at 64 GHz, and was not taken.

@@ -29,25 +29,43 @@ clk rst_n load next_state[3:0] strobe --> [decoder]       [bias] --> vb_tail vb_
 ## Design
 
 Every part that silicon adds to the schematic is in the signed-off view. Each spiral is
-circuit/inductor.sp built from its drawn geometry on TopMetal2: the current-sheet
+circuit/inductor.sp built from its drawn geometry on TopMetal2, after the equivalent
+circuit of "Frequency-Independent Equivalent-Circuit Model for On-Chip Spiral Inductors"
+(IEEE Journal of Solid-State Circuits, 2003). The series branch carries the current-sheet
 inductance of "Simple Accurate Expressions for Planar Spiral Inductances" (IEEE Journal
-of Solid-State Circuits, 1999), a series loss that rises as the square root of frequency
-and gives Q = 15 at 60 GHz, the underpass capacitance, and the oxide and edge capacitance
-of the track to the substrate, split between the two ends. Every RF MIM of 7 um or more
-is the kit's cap_rfcmim, with its plate inductance and bottom-plate path. Each RF route
-between blocks is a TopMetal1 pi section (circuit/route.sp, 0.5 pH/um, the kit's area and
-edge capacitance and sheet resistance) with its length from the floor plan below. The
-benches feed vcc and vdd_dig through 0.5 nH and 0.2 ohm of bond wire and pad
-(bench/supply.sp), against the damped decoupling described under Supply network.
+of Solid-State Circuits, 1999) and the track's own loss, its DC resistance from the sheet
+resistance and a skin-effect ladder from the metal's thickness, which reaches 2.9 to 3.1
+times the DC resistance at 60 GHz. Each end carries the oxide and edge capacitance of half
+the track to the substrate in series with a substrate resistance, and the underpass adds
+a capacitance across the ends. The substrate resistance takes the rest of the loss for
+Q = 15 at 60 GHz in the connection in which the spiral is used: across both ends for the
+emitter shunts, and with the far end at AC ground for the others (the pi section's far
+end, the sum node's centre tap, the collector load's supply end). Of the two resistances
+that give that Q, the lower is taken, which keeps the oxide a capacitance at 60 GHz. The
+one-turn sum-node spirals have too little oxide to carry the rest, so their substrate
+branch takes its most and a current-crowding resistance in the track the remainder. A
+parameter (spiral_form = 1) puts the whole loss into a square-root series ladder instead,
+as the released channel had it, and `make records` runs the stability bench in both forms.
+Every RF MIM of 7 um or more is the kit's cap_rfcmim, with its plate inductance and
+bottom-plate path. Each RF route between blocks is a TopMetal1 pi section
+(circuit/route.sp, 0.5 pH/um, the kit's area and edge capacitance and sheet resistance)
+with its length from the floor plan below. The benches feed vcc and vdd_dig through
+0.5 nH and 0.2 ohm of bond wire and pad (bench/supply.sp), against the damped decoupling
+described under Supply network.
 
-| spiral | block | outer (um) | width (um) | spacing (um) | turns | L (pH) | C to substrate, each end (fF) | Q at 60 GHz |
-|---|---|---|---|---|---|---|---|---|
-| emitter shunt, I and Q | onevane | 72 | 6 | 2 | 2 | 353 | 15.7 | 15 |
-| pi section, each side | quarter_wave | 60 | 8 | 2 | 1 | 95 | 7.6 | 15 |
-| sum node, each side | output_stage | 37 | 8 | 2 | 1 | 42 | 4.2 | 15 |
-| output collector, each side | output_stage | 54 | 8 | 2 | 2 | 152 | 10.5 | 15 |
+| spiral | block | outer (um) | width (um) | spacing (um) | turns | L at 1 GHz (pH) | L at 60 GHz (pH) | C to substrate, each end (fF) | substrate (ohm) | Q at 60 GHz | connection |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| emitter shunt, I and Q | onevane | 72 | 6 | 2 | 2 | 361 | 353 | 15.7 | 10 | 15 | across both ends |
+| pi section, each side | quarter_wave | 60 | 8 | 2 | 1 | 98 | 95 | 7.6 | 171 | 15 | far end grounded |
+| sum node, each side | output_stage | 37 | 8 | 2 | 1 | 43 | 42 | 4.2 | 626 | 15 | far end grounded |
+| output collector, each side | output_stage | 54 | 8 | 2 | 2 | 156 | 152 | 10.5 | 37 | 15 | far end grounded |
 
-The two-turn spirals also carry 0.5 and 0.8 fF across their ends from the underpass.
+The inductance is that of the series branch (the admittance between the ends) and the Q
+that of the impedance in the connection, both from measure/inductor.py, which
+tests/test_inductor.py checks against the subcircuit in ngspice. The sum-node spirals
+carry 0.42 ohm of crowding resistance, and the two-turn spirals 0.5 and 0.8 fF across
+their ends from the underpass. In the series form the same spirals read 40 % more
+inductance at 1 GHz and a Q in their connection of 8.7, 13.5, 14.6 and 11.3 at 60 GHz.
 
 ### Supply network
 
@@ -74,12 +92,24 @@ oscillated there with a floating load. Each port and tank is therefore damped in
 mode. The input termination is two 50 ohm halves to a centre decoupled by 0.6 pF, which
 also feeds the base bias. The two sum-node spirals meet at a centre tap fed from vcc
 through 10 ohm, which damps the tank in common mode and carries no differential current.
-The output pair's tail, a capacitance at RF that gives the pair a negative common-mode
-resistance, is made resistive by 10 ohm through 0.6 pF to ground, and 3.6 ohm base
-stoppers with 600 ohm base bias resistors take the last common-mode resonance of the
-pair near 150 GHz below unity. The stability bench judges the common-mode two-port
-referred to 25 ohm as well as the differential one, so the channel is stable with any
-passive common-mode termination, a floating load included.
+A capacitive tail gives the output pair a negative common-mode resistance. The base
+coupling capacitors' plate inductance and the feed routes ring against it near 140 GHz,
+seen at the collectors through Cbc and the cross-coupled neutralisation, which add in
+common mode. The pair's emitters therefore meet at their own node, damped by 5 ohm
+through 0.6 pF, and the tail devices sit behind 25 ohm so that their collector
+capacitance does not short the damper. The collector spirals meet at a common end fed
+from vcc through 3 ohm, which damps the output's common mode below the band, where the
+port sees only the spirals through the coupling capacitors. 3.6 ohm base stoppers and
+600 ohm base bias resistors damp the bases. None of these carries differential current.
+
+The stability bench judges the common-mode two-port referred to 25 ohm as well as the
+differential one, so the channel is stable with any passive common-mode termination, a
+floating load included. Its least values lie at 1 GHz, where the coupling capacitors
+leave the ports nearly lossless, so it also prints the least of each from 10 GHz up on a
+grid of 100 points a decade. The common-mode figure there is held to 1.2 in both spiral
+forms (doc/records.rst). The differential figure from 10 GHz up lies at 10 GHz itself
+(about 1.08), where the output port looks through the coupling capacitors into the
+collector spirals alone.
 
 ### Gain over the corners
 
