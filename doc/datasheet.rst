@@ -165,67 +165,67 @@ offset is removed.
      - fast_cold
    * - RMS phase error at 60 GHz (deg)
      - at most 11.25
-     - 2.97
+     - 2.95
      - 2.92
-     - 3.78
-     - 2.97
-     - 3.56
+     - 3.62
+     - 2.94
+     - 3.46
    * - RMS phase error at 57 GHz (deg)
      - at most 14
-     - 3.17
-     - 3.82
-     - 3.66
-     - 3.40
-     - 3.72
+     - 3.35
+     - 4.03
+     - 3.61
+     - 3.53
+     - 3.77
    * - RMS phase error at 64 GHz (deg)
      - at most 14
-     - 4.67
-     - 4.62
-     - 5.31
-     - 5.24
      - 4.79
+     - 4.99
+     - 5.21
+     - 5.62
+     - 4.70
    * - RMS gain error at 60 GHz (dB)
      - at most 1.7
      - 0.41
      - 0.42
-     - 0.56
-     - 0.42
-     - 0.53
+     - 0.54
+     - 0.41
+     - 0.51
    * - Average gain at 60 GHz (dB)
      - at least -4
-     - 3.28
-     - 0.90
-     - 5.28
-     - -2.33
-     - 8.28
+     - 3.38
+     - 1.11
+     - 5.26
+     - -2.19
+     - 8.24
    * - Average gain at 57 GHz (dB)
      -
-     - 2.71
-     - 0.78
-     - 4.28
-     - -2.22
-     - 6.73
+     - 2.73
+     - 0.90
+     - 4.23
+     - -2.12
+     - 6.64
    * - Average gain at 64 GHz (dB)
      -
-     - 2.31
-     - -0.50
-     - 4.82
-     - -3.59
-     - 8.21
+     - 2.47
+     - -0.22
+     - 4.85
+     - -3.43
+     - 8.31
    * - I/Q phase, state 4 against state 0 (deg)
      -
-     - 90.6
-     - 89.6
-     - 90.9
-     - 91.8
-     - 89.2
+     - 90.0
+     - 89.1
+     - 90.3
+     - 91.5
+     - 88.5
    * - I/Q amplitude ratio (dB)
      -
-     - 0.23
-     - -0.26
-     - 1.11
-     - -0.20
-     - 0.96
+     - 0.21
+     - -0.18
+     - 1.00
+     - -0.13
+     - 0.85
    * - Input P1dB, 45 degree state (dBm)
      - at least -14
      - -7.4
@@ -235,18 +235,18 @@ offset is removed.
      - -11.2
    * - Power at the corner's supply (mW)
      - at most 65 at tt
-     - 55.2
+     - 54.8
      -
      -
      -
      -
    * - Highest Vce of any npn13G2 at 2.625 V (V)
      - at most 1.5
-     - 1.34
+     - 1.28
      - 1.39
-     - 1.30
-     - 1.26
-     - 1.41
+     - 1.25
+     - 1.17
+     - 1.40
    * - Lowest Vce of any npn13G2 at 2.375 V (V)
      -
      - 0.39
@@ -263,11 +263,11 @@ offset is removed.
      - 16
    * - RMS phase error through the decoder (deg)
      -
-     - 3.05
-     - 2.91
-     - 3.84
-     - 3.13
-     - 3.58
+     - 3.03
+     - 2.89
+     - 3.69
+     - 3.10
+     - 3.46
    * - Base-net settling after a strobe, worst of 18 nets (ns)
      -
      - 8.6
@@ -275,6 +275,13 @@ offset is removed.
      - 7.6
      - 10.9
      - 6.6
+   * - Ripple on the on-chip vcc after a strobe (mV peak to peak)
+     -
+     - 6.0
+     - 3.1
+     - 9.9
+     - 1.9
+     - 12.6
    * - Start-up ratio, worst of three runs
      - 0.9 to 1.1
      - 1.00
@@ -291,41 +298,58 @@ offset is removed.
      - 74.4
    * - Least mu, 1 to 200 GHz, 16 states
      - at least 1
-     - 1.0017
-     - 1.0020
-     - 1.0014
-     - 1.0020
-     - 1.0014
+     - 1.0016
+     - 1.0019
+     - 1.0013
+     - 1.0019
+     - 1.0013
    * - Least common-mode mu, 1 to 200 GHz, 16 states
      - at least 1
-     - 1.0064
-     - 1.0091
-     - 1.0045
-     - 1.0092
-     - 1.0045
+     - 1.0176
+     - 1.0214
+     - 1.0142
+     - 1.0230
+     - 1.0135
+   * - Least mu, 10 to 200 GHz
+     -
+     - 1.077
+     - 1.077
+     - 1.076
+     - 1.078
+     - 1.076
+   * - Least common-mode mu, 10 to 200 GHz
+     -
+     - 1.419
+     - 1.417
+     - 1.385
+     - 1.491
+     - 1.330
    * - Least common-mode mu, 50 to 70 GHz
      -
-     - 3.64
-     - 3.58
-     - 3.74
-     - 3.74
-     - 3.14
+     - 3.97
+     - 4.01
+     - 3.92
+     - 4.40
+     - 3.24
 
 The least mu over 1 to 200 GHz lies at 1 GHz in every corner, in both modes, where the
-ports are nearly lossless through their coupling capacitors. The input pair's
-base-collector voltage is at most 0.072 V at every corner. The lowest Vce is always the
-input tail's.
+ports are nearly lossless through their coupling capacitors, and the differential mu
+from 10 GHz up lies at 10 GHz, where the output port looks into the collector spirals
+alone. The common-mode mu from 10 GHz up lies at 135 to 138 GHz (the output's common-
+mode resonance) or at 10 GHz. The same bench with the whole spiral loss in the series
+form, and the supply's peak impedance at each corner, are in doc/records.rst. The input
+pair's base-collector voltage is at most 0.072 V at every corner. The lowest Vce is
+always the input tail's.
 
 Mismatch
 --------
 
 The fixed-seed mismatch run (30 samples at tt, in the same ``signoff run
-signoff/onevane.toml``, extracted array) gave an RMS phase error at 60 GHz of 2.84 to
-7.84 degrees, 3.96 degrees on average, against the specification's 13 degrees for the
-worst sample. The released channel, before its passives, routes and supply were made
-real, gave 2.28 to 6.38 degrees; the plot below is of that run and was not redrawn. The
-kit draws each npn13G2 instance's area with a 10 % sigma whatever its size, so the
-input pair's I/Q split and the steering cells' shares set the spread.
+signoff/onevane.toml``, extracted array) gave an RMS phase error at 60 GHz of 2.41 to
+6.13 degrees against the specification's 13 degrees for the worst sample. The plot below
+is from ``make datasheet``, whose 30 samples gave the same figures. The kit draws each
+npn13G2 instance's area with a 10 % sigma whatever its size, so the input pair's I/Q
+split and the steering cells' shares set the spread.
 
 .. figure:: mismatch_phase_rms.png
 
@@ -353,60 +377,60 @@ extracted capacitance, so this view is off tune and is not the signed-off one.
      - fast_cold
    * - RMS phase error at 60 GHz (deg)
      - at most 11.25
-     - 4.69
-     - 5.02
-     - 4.72
-     - 5.42
-     - 4.22
+     - 4.56
+     - 4.90
+     - 4.44
+     - 5.31
+     - 3.95
    * - RMS phase error at 57 GHz (deg)
      - at most 14
-     - 3.86
-     - 4.87
-     - 3.62
-     - 4.93
-     - 3.28
+     - 3.85
+     - 4.91
+     - 3.36
+     - 4.92
+     - 3.08
    * - RMS phase error at 64 GHz (deg)
      - at most 14
-     - 6.61
-     - 6.56
-     - 6.84
-     - 7.28
-     - 6.23
+     - 6.60
+     - 6.66
+     - 6.67
+     - 7.42
+     - 6.04
    * - RMS gain error at 60 GHz (dB)
      - at most 1.7
-     - 0.62
-     - 0.74
-     - 0.62
-     - 0.77
-     - 0.56
+     - 0.61
+     - 0.73
+     - 0.58
+     - 0.76
+     - 0.52
    * - Average gain at 60 GHz (dB)
      - at least -4
-     - 1.91
-     - 0.10
-     - 3.39
-     - -3.05
-     - 5.95
+     - 1.90
+     - 0.15
+     - 3.36
+     - -3.02
+     - 5.89
    * - Average gain at 57 GHz (dB)
      -
-     - 0.63
-     - -0.94
-     - 1.96
-     - -3.67
-     - 4.16
+     - 0.65
+     - -0.91
+     - 2.00
+     - -3.63
+     - 4.14
    * - Average gain at 64 GHz (dB)
      -
-     - 2.38
-     - 0.06
-     - 4.31
-     - -3.34
-     - 7.52
+     - 2.39
+     - 0.18
+     - 4.23
+     - -3.30
+     - 7.45
    * - I/Q phase, state 4 against state 0 (deg)
      -
-     - 99.2
+     - 98.6
+     - 97.9
      - 98.3
-     - 98.9
-     - 100.3
-     - 97.5
+     - 99.9
+     - 96.8
 
 The compression bench and the other benches were not run on this view for the datasheet.
 
@@ -509,10 +533,8 @@ corners, 0.096 ns slow and 0.159 ns fast, and setup has 2.94 ns slow and 3.59 ns
 Curves
 ------
 
-The curves below are from ``make datasheet``, which runs the sparam, compression and
-mismatch benches at tt with the array extracted. Each plot names its run. They were drawn
-on the released channel, before its passives, routes and supply were made real, and
-have not been redrawn for this design.
+The curves below are from ``make datasheet`` on this design, which runs the sparam,
+compression and mismatch benches at tt with the array extracted. Each plot names its run.
 
 .. figure:: phase_states.png
 

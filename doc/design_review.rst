@@ -314,3 +314,93 @@ unless stated.
      - The tanks are centred in the band. ``sparam`` prints the average gain at 57 and
        64 GHz, and its three values lie within 1.6 dB of each other at every corner.
      - ``sparam`` at the five corners, ``gain_avg_57_db`` and ``gain_avg_64_db``.
+
+Review of the silicon channel
+-----------------------------
+
+The channel with real passives, routes and supply was read block by block and run
+outside its benches: another state order through the decoder, a floating source and load
+with longer supply wires, the stability benches at 400 points a decade, an AC current
+into the supply, and the spiral subcircuit against its own equations. A second reading
+of the fixes proposed for those findings added rows 38 and 39. The rows keep the review's
+numbers. Figures are from ``signoff sim`` or ``signoff run`` of signoff/onevane.toml at
+the five locked corners, transistor-level with the array extracted, unless stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 32
+     - The supply resonates. At tt in state 0 the on-chip vcc reads 38 ohm at 1.33 GHz:
+       24 pF of undamped decoupling and the 0.5 nH bond wire form a tank of Q about 11.
+       vdd_dig's 2 pF peaks at 311 to 407 ohm near 5 GHz. A strobe rings vcc by 9.3 mV.
+     - serious
+     - circuit/decoupling.sp: each rail keeps a small undamped part and puts a bulk four
+       times larger behind a resistor sized from its own wire and undamped part (vcc 3 pF
+       of RF MIMs and 30 pF behind 5.4 ohm, vdd_dig 0.5 pF and 2 pF behind 22 ohm). vcc
+       peaks at 5.8 to 6.6 ohm and reads 0.11 to 0.25 ohm at 60 GHz, vdd_dig's Q is 0.75
+       to 1.14, and the strobe moves vcc by 6.0 mV at tt with under 0.1 mV left after 2 ns.
+     - ``supply_impedance`` at the five corners (``make records``, doc/records.rst);
+       ``function`` prints ``vcc_ripple_mv``.
+   * - 33
+     - The spiral subcircuit puts the whole loss for Q = 15 into a series square-root
+       ladder, whose inductances add below the band: the emitter shunt reads 496 pH at
+       1 GHz against its current-sheet 353 pH, every spiral about 40 % more. The track's
+       own skin loss is only about 3 times its DC resistance at 60 GHz.
+     - serious
+     - The ladder carries the track's skin loss from its sheet resistance and thickness,
+       and a substrate branch at each end the rest of the loss, as in the frequency-
+       independent spiral model of the Journal of Solid-State Circuits (2003). Every
+       spiral reads within 4.5 % of its current-sheet value at 1 GHz and exactly it at
+       60 GHz. The pi section's MIMs were retuned from 6.3 to 6.5 um.
+     - tests/test_inductor.py (L at 1 and 60 GHz, Q at 60 GHz, and every term doubled in
+       turn); ``sparam`` and ``rf_stability`` at the five corners.
+   * - 34
+     - ``mu_cm_min`` reads 1.0045 at 1 GHz, where the ports are nearly lossless, and hides
+       the output's common-mode resonance: 1.029 at 138 GHz at fast_cold on a fine grid,
+       with the common-mode output reflection at 0.96.
+     - serious
+     - ``rf_stability`` runs at 100 points a decade and also prints the least mu and
+       mu_cm from 10 GHz up with their frequencies. The output pair's emitters meet at a
+       node damped by 5 ohm through 0.6 pF, with the tail devices behind 25 ohm, and the
+       collector spirals meet at a common end fed through 3 ohm. The least common-mode
+       mu from 10 GHz up is 1.33 or more at every corner (1.25 or more in the series
+       spiral form). The differential figure from 10 GHz up is 1.08, at 10 GHz itself.
+     - ``rf_stability`` at the five corners; its record in both spiral forms
+       (``make records``).
+   * - 35
+     - The crossed-corner record and the datasheet's plots are of the released channel,
+       before its passives, routes and supply were made real.
+     - minor
+     - Both were made again on this circuit, each figure naming its run.
+     - ``make crossed``, ``make records``, ``make datasheet``.
+   * - 38
+     - With the loss split, only Q at 60 GHz pins the substrate branch. Two resistances
+       give Q = 15 (58 ohm or 1.1 kohm for the collector spiral), which damp the output's
+       common mode near 140 GHz 11.5 or 2.9 times more than the series form, and shunt
+       loss makes Q depend on the connection.
+     - serious
+     - Q = 15 holds in each spiral's own connection (across both ends for the emitter
+       shunts, the far end at AC ground for the others), through a parameter of the
+       subcircuit. The lower resistance is taken, which keeps the oxide a capacitance at
+       60 GHz. The whole-series form stays as spiral_form = 1, and the common-mode aim is
+       held on the lower of the two forms.
+     - tests/test_inductor.py (Q in both connections); ``rf_stability`` in both forms at
+       the five corners (``make records``).
+   * - 39
+     - The damped supply cannot reach 5 ohm: with the circuit's own load, half of 24 pF
+       behind 4.6 ohm still peaks at about 15 ohm and the best split of 24 pF at about
+       6.7 ohm. Four 64 um MIMs already overfill the 200 x 80 um bias block, and
+       vdd_dig's 2 pF and 0.5 nH have a characteristic impedance of 15.8 ohm.
+     - serious
+     - vcc held to 8 ohm with 30 pF of bulk, vdd_dig damped from its own L and C. The
+       floor plan gives the bias block 110 x 80 um and the vcc bulk its own 144 x 144 um,
+       with the undamped RF MIMs in a row beside the output stage. MOS decoupling under
+       the MIMs halved the bulk's area but slowed the start-up bench's slow ramp from
+       about a minute to over 20 minutes, and was not kept.
+     - ``supply_impedance`` at the five corners; the floor plan in the README.

@@ -567,3 +567,26 @@ neutralisation off at 60 GHz.
 8 ohm at the collector spirals' common end with 0.47 pF across it also lifted the
 differential mu at 10 to 14 GHz from 1.08 to 1.31 or more in state-0 scratch decks, but
 cost 0.10 to 0.19 dB of gain at 60 GHz and 0.14 to 0.21 dB at 64 GHz, and was not taken.
+
+Start-up working point lost at tt
+---------------------------------
+
+With the damped supply, the common-mode damping of the output and the split spirals in
+place, the start-up bench's working point at tt failed: plain Newton, gmin stepping from
+Newton's last iterate, source stepping and the transient operating point all gave up
+after 8 minutes, so the bench wrote no working point and the row gave no value in the
+sign-off. The operating bench's operating point at tt fell back to the transient one in
+the same run. Gmin stepping from the junction guess (noopiter) converged in 6 s to the
+same point (55 mW, vb_on 0.264 V below vcc). The start-up bench now takes its working
+point after its three supply runs, with noopiter set only there, because the option
+also stops uic runs at their first time point. The operating bench takes noopiter, and
+its figures at tt moved by under 0.01 mW.
+
+The same sign-off ran the start-up bench's held run in 4.5 to 5 minutes a corner with
+eight runs at once, against about 1.5 minutes before, and the slow ramp at tt in 10
+minutes. In scratch runs of the held run at slow_cold, the split spirals took 58,000
+Newton iterations for 5,700 time points, the series form 12,500, and small changes to
+the split ladder (its weights, three times its loss, or none of it) 14,000 to 18,500.
+Replacing any one of three kit resistors of the output stage by an ideal one cut the
+slow ramp's iterations twelvefold. No element was found that the solver's difficulty
+follows, so the bench's settings were left as they are, and the time is the cost.

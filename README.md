@@ -206,33 +206,37 @@ fast_hot (ff, bcs, 2.625 V, 85 C), slow_hot (ss, wcs, 2.375 V, 85 C) and fast_co
 
 | row | specification | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
-| RMS phase error at 60 GHz | at most 11.25 deg | 2.97 | 2.92 | 3.78 | 2.97 | 3.56 |
-| RMS phase error at 57 GHz | at most 14 deg | 3.17 | 3.82 | 3.66 | 3.40 | 3.72 |
-| RMS phase error at 64 GHz | at most 14 deg | 4.67 | 4.62 | 5.31 | 5.24 | 4.79 |
-| RMS gain error at 60 GHz | at most 1.7 dB | 0.41 | 0.42 | 0.56 | 0.42 | 0.53 |
-| average insertion gain at 60 GHz | at least -4 dB | 3.28 | 0.90 | 5.28 | -2.33 | 8.28 |
-| average gain at 57 and 64 GHz |  | 2.71, 2.31 | 0.78, -0.50 | 4.28, 4.82 | -2.22, -3.59 | 6.73, 8.21 |
+| RMS phase error at 60 GHz | at most 11.25 deg | 2.95 | 2.92 | 3.62 | 2.94 | 3.46 |
+| RMS phase error at 57 GHz | at most 14 deg | 3.35 | 4.03 | 3.61 | 3.53 | 3.77 |
+| RMS phase error at 64 GHz | at most 14 deg | 4.79 | 4.99 | 5.21 | 5.62 | 4.70 |
+| RMS gain error at 60 GHz | at most 1.7 dB | 0.41 | 0.42 | 0.54 | 0.41 | 0.51 |
+| average insertion gain at 60 GHz | at least -4 dB | 3.38 | 1.11 | 5.26 | -2.19 | 8.24 |
+| average gain at 57 and 64 GHz |  | 2.73, 2.47 | 0.90, -0.22 | 4.23, 4.85 | -2.12, -3.43 | 6.64, 8.31 |
 | input P1dB, 45 degree state (dBm) | at least -14 dBm | -7.4 | -9.1 | -5.7 | -3.8 | -11.2 |
-| power at tt (mW) | at most 65 mW | 55.2 |  |  |  |  |
-| highest Vce at 2.625 V (V) | at most 1.5 V | 1.34 | 1.39 | 1.30 | 1.26 | 1.41 |
+| power at tt (mW) | at most 65 mW | 54.8 |  |  |  |  |
+| highest Vce at 2.625 V (V) | at most 1.5 V | 1.28 | 1.39 | 1.25 | 1.17 | 1.40 |
 | lowest Vce at 2.375 V (V) |  | 0.39 | 0.37 | 0.41 | 0.37 | 0.39 |
 | states in place through the decoder | 16 | 16 | 16 | 16 | 16 | 16 |
 | start-up ratio, worst of three runs and four quantities | 0.9 to 1.1 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 |
 | least bias loop phase margin (deg) | at least 45 deg | 77.5 | 78.1 | 76.6 | 81.8 | 74.4 |
-| least mu, 1 to 200 GHz, 16 states | at least 1 | 1.0017 | 1.0020 | 1.0014 | 1.0020 | 1.0014 |
-| least common-mode mu, 1 to 200 GHz, 16 states | at least 1 | 1.0064 | 1.0091 | 1.0045 | 1.0092 | 1.0045 |
-| model against transistors, worst state (deg) | at most 3 deg | 0.80 | 0.66 | 0.86 | 0.73 | 0.73 |
+| least mu, 1 to 200 GHz, 16 states | at least 1 | 1.0016 | 1.0019 | 1.0013 | 1.0019 | 1.0013 |
+| least common-mode mu, 1 to 200 GHz, 16 states | at least 1 | 1.0176 | 1.0214 | 1.0142 | 1.0230 | 1.0135 |
+| least mu from 10 GHz up |  | 1.077 | 1.077 | 1.076 | 1.078 | 1.076 |
+| least common-mode mu from 10 GHz up (GHz) |  | 1.419 (135) | 1.417 (10) | 1.385 (138) | 1.491 (10) | 1.330 (138) |
+| model against transistors, worst state (deg) | at most 3 deg | 0.86 | 0.72 | 0.90 | 0.78 | 0.78 |
 
-Phase figures are in degrees and gains in dB unless the row says otherwise. Both least mu
-values lie at 1 GHz, where the ports are nearly lossless through the coupling
-capacitors; from 50 to 70 GHz the common-mode mu is 3.1 or more. The I/Q phase
-difference between states 4 and 0 is 89.2 to 91.8 degrees over the corners and the I/Q
-amplitude ratio -0.26 to +1.11 dB. The fixed-seed mismatch run (30 samples at tt, same
-run) gives 2.84 to 7.84 degrees of RMS phase error at 60 GHz against the 13 degrees of
-its row. The floating-load kick decays at every corner in states 0 and 8
-(doc/records.rst). The stretch row, 7 degrees at 60 GHz at tt, is met. The plan's
-design target of 0 dB gain at every corner is not met at slow_hot (-2.33 dB), and the
-power is over its 35 mW target.
+Phase figures are in degrees and gains in dB unless the row says otherwise. The least mu
+over 1 to 200 GHz lies at 1 GHz in both modes, where the ports are nearly lossless through
+the coupling capacitors, and the differential mu from 10 GHz up lies at 10 GHz itself.
+From 50 to 70 GHz the common-mode mu is 3.2 or more. The I/Q phase difference between
+states 4 and 0 is 88.5 to 91.5 degrees over the corners and the I/Q amplitude ratio
+-0.18 to +1.00 dB. The fixed-seed mismatch run (30 samples at tt, same run) gives 2.41
+to 6.13 degrees of RMS phase error at 60 GHz against the 13 degrees of its row. The base
+nets settle within 5 mV in 6.6 to 10.9 ns after a strobe. The floating-load kick decays
+at every corner in states 0 and 8, and the common-mode mu from 10 GHz up in the series
+spiral form and the supply's peak impedance at each corner are in doc/records.rst. The
+stretch row, 7 degrees at 60 GHz at tt, is met. The plan's design target of 0 dB gain at
+every corner is not met at slow_hot (-2.19 dB), and the power is over its 35 mW target.
 
 ## Ports
 
@@ -294,8 +298,7 @@ because the extraction keeps sizes but not those instance parameters. `make layo
 redraws doc/vga_array_layout.png with KLayout.
 
 The crossings of device and passive corners run outside CI with `make crossed`, which
-rewrites doc/crossed_corners.rst. That record predates the real passives, routes and
-supply network and has not been run again on this circuit.
+rewrites doc/crossed_corners.rst.
 
 The model bench (`signoff sim signoff/onevane.toml model --corner tt`) simulates the
 input pair, the steering array with the quarter-wave section, and the output stage on
@@ -305,15 +308,18 @@ the five corners and takes the fitted model over 50 to 70 GHz and through an inp
 sweep of every state, into doc/records.rst. It also runs the kick bench (bench/kick.sp)
 in states 0 and 8 at the five corners: the channel on a floating 100 ohm load with 20 fF a
 side, a common-mode current kick into both outputs, and the ratio of the ring's envelope
-1 ns later to its start, which must show a decaying ring. `python3 model/records.py
---section kick` reruns that section alone. The kick bench has no row, so `signoff run`
-leaves it out.
+1 ns later to its start, which must show a decaying ring. The same target runs the
+stability bench at the five corners in both spiral forms, the split one of the sign-off
+and the whole-series one (spiral_form = 1 on a copy of the configuration), and the
+supply bench below. `python3 model/records.py --section kick` (or `stability`, or
+`supply`) reruns one section alone. The kick and supply benches have no row, so
+`signoff run` leaves them out.
 
 The supply bench (`signoff sim signoff/onevane.toml supply_impedance --corner tt`) drives
 1 A into the on-chip vcc and then into vdd_dig, from 0.1 to 100 GHz in state 0, and prints
 each rail's peak impedance and its frequency, vcc's impedance at 60 GHz and vdd_dig's Q,
-taken as the peak's frequency over its half-power bandwidth. It has no row either and
-takes about 30 s a corner.
+taken as the peak's frequency over its half-power bandwidth. It takes about 30 s a
+corner.
 
 `make datasheet` redraws the plots in doc/ from runs at tt with the array extracted, and
 `make touchstone` writes one .s2p file a state, 1 to 200 GHz at 100 ohm differential,
