@@ -17,8 +17,9 @@ rln out_n 0 50
 .param word_i=73 word_q=292
 .include $ROOT/bench/controls.sp
 
-* clamps that hold the core at zero current until 5 us in the held run
-vhold hold 0 pwl(0 {held} 5u {held} 5.01u 0)
+* clamps that hold the core at zero current until 2 us in the held run, 1 us after the
+* supply is up
+vhold hold 0 pwl(0 {held} 2u {held} 2.01u 0)
 sgate vcc xdut.xbias.pgate hold 0 clamp
 sbase xdut.xbias.base 0 hold 0 clamp
 .model clamp sw vt=0.5 ron=10 roff=1e13
@@ -55,7 +56,14 @@ wrdata startup_fast_ramp.txt vr drop_on drop_off drop_in
 * so only the held run below catches a dead start-up
 * a 2 us step for the same reason as the 2 ns one above: with 10 us the step collapsed at
 * slow_hot in a copy without the start-up device
+* gmin 1 nS in this run alone: in that copy at fast_cold the step still collapsed at 7.07 ms,
+* in the input pair, where gear, trap, reltol 1e-3 and a 1 us step also failed. with every
+* tail off the channel's nodes hang on junctions alone, and at 0.1 nS Newton took 15
+* iterations a step there against 5 at 1 nS. 1 nS is 3 nA across a junction at the full
+* supply. the held run below keeps the configuration's 0.1 nS, which reset reloads: at
+* 1 nS a copy without the start-up device started at fast_hot within 5 us of the release
 reset
+option gmin=1e-9
 alter @vsup[pwl] = [ 0 0 10m $vdd_final ]
 tran 2u 10.2m 0 2u uic
 let vr = v(xdut.xbias.ptat_top)
@@ -64,12 +72,14 @@ let drop_off = v(vcc) - v(xdut.vb_off)
 let drop_in = v(vcc) - v(xdut.vb_in)
 wrdata startup_slow_ramp.txt vr drop_on drop_off drop_in
 
-* supply up in 1 us, core held at zero current until 5 us
-* every rail is within 0.1 % of its end value 1.1 us after the release at the five corners
+* supply up in 1 us, core held at zero current until 2 us
+* every rail is within 0.1 % of its end value 1.1 us after the release at the five corners,
+* so 4 us leaves it three times over. a dead core spends the whole run at 15 newton
+* iterations a step, so the run is no longer than that
 alterparam held=1
 reset
 alter @vsup[pwl] = [ 0 0 1u $vdd_final ]
-tran 2n 10u uic
+tran 2n 6u uic
 let vr = v(xdut.xbias.ptat_top)
 let drop_on = v(vcc) - v(xdut.vb_on)
 let drop_off = v(vcc) - v(xdut.vb_off)

@@ -590,3 +590,28 @@ the split ladder (its weights, three times its loss, or none of it) 14,000 to 18
 Replacing any one of three kit resistors of the output stage by an ideal one cut the
 slow ramp's iterations twelvefold. No element was found that the solver's difficulty
 follows, so the bench's settings were left as they are, and the time is the cost.
+
+Dead start-up not caught at fast_cold
+-------------------------------------
+
+The first clean-clone sign-off of the channel above ran the planted dead start-up (the
+start-up device removed) at the five corners, and at fast_cold its slow ramp stopped at
+7.07 ms with 'Timestep too small' at a device of the input pair. The run gave no value,
+so the sign-off could not count the fault as caught, though the held run that catches it
+read 1e-4 or less at the other four corners. Gear with a 1 us step, trapezoidal
+integration and reltol 1e-3 stopped the same way in scratch runs of that deck; a gmin of
+1 nS in the slow ramp alone ran it in 55 s. With every tail off, the channel's nodes hang
+on junctions alone: a held run cut at 3 us, all of it with the core off, took 15.5 Newton
+iterations a time point at the configuration's 0.1 nS and 5.4 at 1 nS. The slow ramp now
+sets 1 nS. The held run keeps 0.1 nS, because with 1 nS there the copy without the
+start-up device started at fast_hot within 5 us of the release: the raised gmin is a
+leakage that the silicon need not have.
+
+The held run of a dead core is all off-state time points, and that sign-off spent 10 to
+19 minutes a corner on it. The hold now ends at 2 us, 1 us after the supply is up, and
+the run at 6 us, four times the 1.1 us the rails take to settle after the release.
+In scratch runs of the start-up bench at the five corners with ten runs at once (plain
+and without the start-up device, `signoff sim signoff/onevane.toml startup --corner C`),
+the channel reads 1.00 in all three runs at every corner, the copy without the start-up
+device reads 9.5e-6 to 1.5e-5 in the held run and 1.00 in both ramps, and that copy's
+held run took 4 to 10 minutes a corner.
