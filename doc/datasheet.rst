@@ -469,32 +469,32 @@ each corner.
      - fast_cold
    * - Worst state's phase difference (deg)
      - at most 3
-     - 0.80
-     - 0.66
-     - 0.87
-     - 0.73
-     - 0.74
+     - 0.86
+     - 0.72
+     - 0.90
+     - 0.78
+     - 0.78
    * - RMS phase error, model (deg)
      -
      - 2.96
+     - 2.92
+     - 3.62
      - 2.91
-     - 3.76
-     - 2.94
-     - 3.58
+     - 3.52
    * - RMS gain error, model (dB)
      -
      - 0.42
      - 0.41
-     - 0.59
-     - 0.41
-     - 0.55
+     - 0.56
+     - 0.40
+     - 0.53
    * - Average gain, model (dB)
      -
-     - 3.34
-     - 1.01
-     - 5.26
-     - -2.20
-     - 8.24
+     - 3.45
+     - 1.23
+     - 5.28
+     - -2.04
+     - 8.26
    * - Input P1dB, 45 degree state, model (dBm)
      -
      - -7.0
@@ -515,7 +515,9 @@ same bench, runs it through an input power sweep of every state by transient and
 the transistors' compression bench beside it. The model's compression point lies 0.2 to
 0.8 dB above the transistors', so it reads optimistic for the 1 dB point, most at
 fast_hot. Its RMS phase error over 50 to 70 GHz and its gain over the band at each corner
-are recorded in doc/records.rst, which lists no failure in that run.
+are recorded in doc/records.rst. That run lists one failure, outside the model: at
+slow_hot the floating-load kick's common mode held no ring larger than the rest of the
+record, so the kick bench gave no ratio there.
 
 Decoder
 -------

@@ -615,3 +615,14 @@ and without the start-up device, `signoff sim signoff/onevane.toml startup --cor
 the channel reads 1.00 in all three runs at every corner, the copy without the start-up
 device reads 9.5e-6 to 1.5e-5 in the held run and 1.00 in both ramps, and that copy's
 held run took 4 to 10 minutes a corner.
+
+No ring to measure in the kick at slow_hot
+------------------------------------------
+
+With the output's common mode damped as above, the records run of the floating-load kick
+gave no ratio at slow_hot in either state: the fit of the strongest tone from 20 to
+150 GHz found none larger than what remained around it, in windows starting at 20, 30,
+40 and 60 ps, while the common mode's peak-to-peak fell from 22 mV in the first 20 ps
+to 0.16 mV from 60 to 160 ps and 1.3 uV at 1.06 ns. At the other four corners the ring
+falls to 2.7e-6 to 8.5e-6 of itself in 1 ns. The measurement still refuses a record with
+no ring rather than report one, so doc/records.rst lists the run as a failure.

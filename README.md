@@ -232,9 +232,12 @@ From 50 to 70 GHz the common-mode mu is 3.2 or more. The I/Q phase difference be
 states 4 and 0 is 88.5 to 91.5 degrees over the corners and the I/Q amplitude ratio
 -0.18 to +1.00 dB. The fixed-seed mismatch run (30 samples at tt, same run) gives 2.41
 to 6.13 degrees of RMS phase error at 60 GHz against the 13 degrees of its row. The base
-nets settle within 5 mV in 6.6 to 10.9 ns after a strobe. The floating-load kick decays
-at every corner in states 0 and 8, and the common-mode mu from 10 GHz up in the series
-spiral form and the supply's peak impedance at each corner are in doc/records.rst. The
+nets settle within 5 mV in 6.6 to 10.9 ns after a strobe. The floating-load kick's
+common-mode ring (`make records`) falls to under 1e-5 of itself in 1 ns at four corners
+in states 0 and 8; at slow_hot the record held no ring larger than the rest of it, so
+that bench gave no ratio there, and doc/records.rst lists it as a failure of the run.
+The common-mode mu from 10 GHz up in the series spiral form and the supply's peak
+impedance at each corner are in the same record. The
 stretch row, 7 degrees at 60 GHz at tt, is met. The plan's design target of 0 dB gain at
 every corner is not met at slow_hot (-2.19 dB), and the power is over its 35 mW target.
 
