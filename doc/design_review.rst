@@ -369,7 +369,7 @@ the five locked corners, transistor-level with the array extracted, unless state
        mu_cm from 10 GHz up with their frequencies. The output pair's emitters meet at a
        node damped by 5 ohm through 0.6 pF, with the tail devices behind 25 ohm, and the
        collector spirals meet at a common end fed through 3 ohm. The least common-mode
-       mu from 10 GHz up is 1.33 or more at every corner (1.25 or more in the series
+       mu from 10 GHz up is 1.33 or more at every corner (1.30 or more in the series
        spiral form). The differential figure from 10 GHz up is 1.08, at 10 GHz itself.
      - ``rf_stability`` at the five corners; its record in both spiral forms
        (``make records``).

@@ -559,10 +559,11 @@ The pair's emitters now meet at their own node, damped by 5 ohm through 0.6 pF, 
 tail devices sit behind 25 ohm, which costs them 0.4 V of their 0.9 V Vce at slow_hot. The
 collector spirals meet at a common end fed from vcc through 3 ohm, which damps the
 output's common mode below the band, where the least common-mode mu had been 1.07 to 1.13
-at 10 GHz. The least common-mode mu from 10 GHz up is now 1.25 or more at every corner in
-both spiral forms, and the in-band figures moved by at most 0.11 dB of average gain. A
-larger common-end resistance lowers the collectors further, and their added Cbc moves the
-neutralisation off at 60 GHz.
+at 10 GHz. The least common-mode mu from 10 GHz up is now 1.33 or more at every corner
+with the split spirals and 1.30 or more in the series form (``make records``), and the
+in-band figures moved by at most 0.11 dB of average gain. A larger common-end resistance
+lowers the collectors further, and their added Cbc moves the neutralisation off at
+60 GHz.
 
 8 ohm at the collector spirals' common end with 0.47 pF across it also lifted the
 differential mu at 10 to 14 GHz from 1.08 to 1.31 or more in state-0 scratch decks, but
@@ -626,3 +627,19 @@ gave no ratio at slow_hot in either state: the fit of the strongest tone from 20
 to 0.16 mV from 60 to 160 ps and 1.3 uV at 1.06 ns. At the other four corners the ring
 falls to 2.7e-6 to 8.5e-6 of itself in 1 ns. The measurement still refuses a record with
 no ring rather than report one, so doc/records.rst lists the run as a failure.
+
+Start-up slow ramp stalls at one crossing
+-----------------------------------------
+
+With the slow ramp at 1 nS, ``make crossed`` lost the start-up bench at
+fast_devices_slow_passives: ngspice had not finished after its 30 minute time-out. In
+scratch runs of that crossing's slow ramp alone, 0.1 nS ran it in 67 s at its 2 us step
+throughout. At 1 nS the step held 2 us to 5.7 ms, where the core has been running since
+about 5 ms, and then fell below 1 us at about 0.6 s a time point, to reach 7.4 ms after
+13 minutes. 0.3 nS, 2 nS, trapezoidal integration and a 1 us step at 1 nS had not
+finished there after 5 to 16 minutes, and a transient iteration limit of 40 changed no
+iteration count. The deck without the start-up device at fast_cold, which stops at
+7.07 ms at 0.1 nS, ran at 0.3, 1 and 2 nS in 63 to 85 s. No setting was found that runs
+both, and the sign-off's five corners, with and without the start-up device, run at
+1 nS, so the bench keeps 1 nS and doc/crossed_corners.rst lists that crossing's
+start-up as not measured.
