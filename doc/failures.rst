@@ -635,9 +635,9 @@ With the slow ramp at 1 nS, ``make crossed`` lost the start-up bench at
 fast_devices_slow_passives: ngspice had not finished after its 30 minute time-out. In
 scratch runs of that crossing's slow ramp alone, 0.1 nS ran it in 67 s at its 2 us step
 throughout. At 1 nS the step was cut again and again from about 5.5 ms, where the core
-has been running since about 5 ms, and the run reached 7.4 ms after 13 minutes. 0.3 nS, 2 nS, trapezoidal integration and a 1 us step at 1 nS had not
-finished there after 5 to 16 minutes, and a transient iteration limit of 40 changed no
-iteration count. The deck without the start-up device at fast_cold, which stops at
+has been running since about 5 ms, and the run reached 7.4 ms after 13 minutes. 0.3 nS,
+2 nS, trapezoidal integration and a 1 us step at 1 nS had not finished there after 5 to
+16 minutes, and a transient iteration limit of 40 changed no iteration count. The deck without the start-up device at fast_cold, which stops at
 7.07 ms at 0.1 nS, ran at 0.3, 1 and 2 nS in 63 to 85 s. At 0.1 nS, vntol 1e-5 ran the
 crossing in 61 s but stopped that deck at 6.98 ms, and abstol 1e-10 stopped it at 4.6 ms
 (at 4.7 ms with 1 nS). No setting was found that runs both. The sign-off's five corners,
