@@ -237,9 +237,9 @@ common-mode ring (`make records`) falls to under 1e-5 of itself in 1 ns at four 
 in states 0 and 8; at slow_hot the record held no ring larger than the rest of it, so
 that bench gave no ratio there, and doc/records.rst lists it as a failure of the run.
 The common-mode mu from 10 GHz up in the series spiral form and the supply's peak
-impedance at each corner are in the same record. The
-stretch row, 7 degrees at 60 GHz at tt, is met. The plan's design target of 0 dB gain at
-every corner is not met at slow_hot (-2.19 dB), and the power is over its 35 mW target.
+impedance at each corner are in the same record. The stretch row, 7 degrees at 60 GHz at
+tt, is met. The plan's design target of 0 dB gain at every corner is not met at slow_hot
+(-2.19 dB), and the power is over its 35 mW target.
 
 ## Ports
 
