@@ -4,11 +4,11 @@ onevane function through the decoder, 16 loads and strobes, 60 ghz tone at the e
 * t0 is state 0's strobe edge; state k holds from t0 + k*hold, its tone in the last 0.5 ns
 * tone is the peak differential emf, -33 dbm available
 * the hold must exceed the slowest base settling after a strobe plus the 0.5 ns tone, so
-* that every tone starts on settled bases, and be a whole number of clock periods, at
-* least two, as load and strobe take one rising edge each. 15 ns leaves 3 ns over the
-* slowest settling (11.3 ns, slow_hot). settling is measured against the end of each
-* state, so it reads short when the hold barely covers the rails' tail.
-.param t0=17.5n hold=15n period=5n tone=20m freq=60e9
+* that every tone starts on settled bases, and be a whole number of clock periods. one
+* period suffices: each edge strobes the state loaded on the edge before and loads the
+* next. settling is measured against the end of each state, so it reads short when the
+* hold barely covers the rails' tail.
+.param t0=17.5n hold=5n period=5n tone=20m freq=60e9
 
 .include $ROOT/bench/supply.sp
 
@@ -17,17 +17,17 @@ xchan in_p in_n out_p out_n vcc vdd_dig 0
 + ctl_q0 ctl_q1 ctl_q2 ctl_q3 ctl_q4 ctl_q5 ctl_q6 ctl_q7 ctl_q8 onevane
 
 * control pins: 200 mhz clock, inputs change on falling edges
-* load is taken on the rising edge one period before each strobe edge, and next_state
-* moves on the falling edge after it
+* each state is loaded on the rising edge one period before its strobe edge, so
+* next_state moves to state k on the falling edge before that load
 vclk clk_src 0 pulse(0 {vdd_dig} {t0-2*period} 50p 50p {period/2-50p} {period})
 * rst_n falls after time 0 because icarus sees no edge on a level that is low from the start
 vrst rst_n_src 0 pwl(0 {vdd_dig} 1n {vdd_dig} 1.05n 0 {t0-13.5n} 0 {t0-13.45n} {vdd_dig})
-vload load_src 0 pulse(0 {vdd_dig} {t0-1.5*period} 50p 50p {period-50p} {hold})
-vstrobe strobe_src 0 pulse(0 {vdd_dig} {t0-period/2} 50p 50p {period-50p} {hold})
-vstate0 state0_src 0 pulse(0 {vdd_dig} {t0+period/2} 50p 50p {hold-50p} {2*hold})
-vstate1 state1_src 0 pulse(0 {vdd_dig} {t0+hold+period/2} 50p 50p {2*hold-50p} {4*hold})
-vstate2 state2_src 0 pulse(0 {vdd_dig} {t0+3*hold+period/2} 50p 50p {4*hold-50p} {8*hold})
-vstate3 state3_src 0 pulse(0 {vdd_dig} {t0+7*hold+period/2} 50p 50p {8*hold-50p} {16*hold})
+vload load_src 0 pulse(0 {vdd_dig} {t0-1.5*period} 50p 50p {period-100p} {hold})
+vstrobe strobe_src 0 pulse(0 {vdd_dig} {t0-period/2} 50p 50p {period-100p} {hold})
+vstate0 state0_src 0 pulse(0 {vdd_dig} {t0+hold-1.5*period} 50p 50p {hold-50p} {2*hold})
+vstate1 state1_src 0 pulse(0 {vdd_dig} {t0+2*hold-1.5*period} 50p 50p {2*hold-50p} {4*hold})
+vstate2 state2_src 0 pulse(0 {vdd_dig} {t0+4*hold-1.5*period} 50p 50p {4*hold-50p} {8*hold})
+vstate3 state3_src 0 pulse(0 {vdd_dig} {t0+8*hold-1.5*period} 50p 50p {8*hold-50p} {16*hold})
 
 rclk clk_src clk 1k
 rrst rst_n_src rst_n 1k
@@ -95,15 +95,15 @@ rload_n out_n 0 50
 .control
 set num_threads=1
 shell python3 -c "import time; open('wall_start.txt', 'w').write(repr(time.time()))"
-* pacer corners every 2 ps during each tone: the cut after each breakpoint keeps the step
-* near 0.5 ps there, while the step stays long between tones
+* pacer corners every 4 ps during each tone: the cut after each breakpoint keeps the step
+* under 1 ps there, while the step stays long between tones
 let gate = @vgate[pwl]
-let edges = 251
+let edges = 126
 let index = vector(32*edges)
 let point = floor(index/2)
 let state = floor(point/edges)
 let corner = point - edges*state
-let pace = (1 - index + 2*point) * (gate[4] + (gate[10] - gate[2])*state + 2p*corner)
+let pace = (1 - index + 2*point) * (gate[4] + (gate[10] - gate[2])*state + 4p*corner)
 alter @vpace[pwl] = pace
 
 save v(source_p) v(source_n) v(out_p) v(out_n) v(vcc)

@@ -142,10 +142,10 @@ erefoff refoff 0 xbias.ref_off 0 1
 erefin refin 0 xbias.ref_in 0 1
 
 * opened loops, each with a probe: vi* in series, ii* into the driven side
-xbon vcc 0 nbias refon fbon on rail_buffer
+xbon vcc 0 nbias refon fbon on switch_rail
 vion fbon on dc 0 ac {vac}
 iion 0 on dc 0 ac {iac}
-xboff vcc 0 nbias refoff fboff off rail_buffer
+xboff vcc 0 nbias refoff fboff off switch_rail
 vioff fboff off dc 0 ac {vac}
 iioff 0 off dc 0 ac {iac}
 xbin vcc 0 nbias refin fbin in rail_buffer

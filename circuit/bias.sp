@@ -29,11 +29,40 @@ xmtail tail nbias gnd gnd sg13_hv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u 
 
 * output stage
 xmpass out g vcc vcc sg13_hv_pmos w=160u l=0.5u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166u $ short and wide, so its gate sits within 1 v of vcc and the error amplifier's nmos pair stays saturated at the 0.22 v drop of the cold corner
-xmsink out nbias gnd gnd sg13_hv_nmos w=200u l=2u ng=20 as=42p ad=40p ps=244.2u pd=224u $ 400 ua, sinks the charge that switching bases dump on the rail
+xmsink out nbias gnd gnd sg13_hv_nmos w=200u l=2u ng=20 as=42p ad=40p ps=244.2u pd=224u $ 400 ua through the pass device sets the rail's output conductance
 xrz out comp gnd rppd w=1u l=16u $ moves the miller zero into the left half-plane
 xcc comp g cap_cmim w=52u l=52u $ 4 pf, margin holds with 20 pf more on the rail
 xcd out gnd cap_cmim w=52u l=52u $ 4 pf decoupling
 .ends rail_buffer
+
+.subckt switch_rail vcc gnd nbias ref fb out
+
+* input pair and mirror
+xmfb x fb tail gnd sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ as in rail_buffer
+xmref g ref tail gnd sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ same as xmfb
+xmload x x vcc vcc sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ low vsg keeps the pair saturated with its gates 0.26 v below vcc
+xmout g x vcc vcc sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ same as xmload
+xmtail tail nbias gnd gnd sg13_hv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 10 ua
+
+* output stage
+* a strobe draws up to 1.3 pc from vb_on and returns as much to vb_off within a nanosecond,
+* far faster than the loop. both output devices are therefore tied to the rail by a
+* capacitor above the loop's bandwidth and answer the kick as diodes would, the pass device
+* sourcing and the sink sinking, with the gm of their 1.2 ma. the loop only holds the level.
+xmpass out g vcc vcc sg13_hv_pmos w=640u l=0.5u ng=64 as=124.6p ad=121.6p ps=684.9u pd=664.3u $ wide for gm near weak inversion, gate within 1 v of vcc at the 0.22 v drop of the cold corner
+xrz out comp gnd rppd w=1u l=16u $ moves the miller zero into the left half-plane
+xcc comp g cap_cmim w=52u l=52u $ 4 pf, three times the pass gate, so the gate follows the rail above the loop's bandwidth
+xcd out gnd cap_cmim w=20u l=20u $ 0.6 pf; a larger reservoir lengthens the recovery more than it shrinks the kick
+
+* sink
+xmrep pd nbias gnd gnd sg13_hv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 20 ua, as xmnref
+xmpd pd pd vcc vcc sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmpf sb pd vcc vcc sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ same as xmpd
+xmsb sb sb gnd gnd sg13_hv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ replica of one sink unit
+xrb sb sg gnd rhigh w=0.5u l=20u $ 59 kohm, with xcs 120 ns: long against a strobe's recovery
+xcs out sg cap_cmim w=36u l=36u $ 2 pf, twice the sink gate, ties the gate to the rail
+xmsink out sg gnd gnd sg13_hv_nmos w=600u l=0.5u ng=60 as=117p ad=114p ps=643.4u pd=622.8u $ 60 units, 1.2 ma
+.ends switch_rail
 
 .subckt tail_mirror vcc gnd pgate nbias base out top ref_in
 
@@ -75,8 +104,8 @@ xmin ref_in nbias gnd gnd sg13_hv_nmos w=12u l=2u ng=1 as=4.08p ad=4.08p ps=24.6
 xcin ref_in gnd cap_cmim w=26u l=26u $ 1 pf, keeps vb_on's switching steps off vb_in
 
 * rails
-xon vcc gnd nbias ref_on vb_on vb_on rail_buffer
-xoff vcc gnd nbias ref_off vb_off vb_off rail_buffer
+xon vcc gnd nbias ref_on vb_on vb_on switch_rail
+xoff vcc gnd nbias ref_off vb_off vb_off switch_rail
 xin vcc gnd nbias ref_in vb_in vb_in rail_buffer
 
 xtail vcc gnd pgate nbias vb_tail vb_tail top ref_in tail_mirror

@@ -643,3 +643,58 @@ crossing in 61 s but stopped that deck at 6.98 ms, and abstol 1e-10 stopped it a
 (at 4.7 ms with 1 nS). No setting was found that runs both. The sign-off's five corners,
 with and without the start-up device, run at 1 nS, so the bench keeps 1 nS, and
 doc/crossed_corners.rst lists that crossing's start-up as not measured.
+
+One transient for the compression levels
+----------------------------------------
+
+The compression bench ran each drive level as its own 3.25 ns transient from a cold
+start, and took 592 to 1022 s a corner in a sign-off of a clean clone. It now runs one
+transient. The first level is the old one (1 ns raised-cosine ramp, fit from 3.0 to 3.25 ns), and each later level follows a
+100 ps raised-cosine edge and is held 0.5 ns, with the fit over its last 250 ps. The
+simulator pauses at the end of every level, and the sweep stops after the same level as
+before. The post step reads the record with the deck's schedule of levels, and fails where
+a level's drive differs from the schedule or its fit starts less than 150 ps after its
+edge.
+
+At tt, holds of 0.5, 0.75 and 2.35 ns gave -7.393, -7.398 and -7.403 dBm, and at
+slow_cold 0.5 and 2.35 ns gave -9.099 and -9.110 dBm, so the bias still drifts by about
+0.01 dB in the 2 ns after an edge. With the 0.5 ns hold the five corners read -7.39 (tt),
+-9.10 (slow_cold), -5.66 (fast_hot), -3.76 (slow_hot) and -11.22 dBm (fast_cold), 0.011 to
+0.021 dB above that sign-off's -7.41, -9.11, -5.67, -3.77 and -11.24 dBm, in 195 to 274 s
+a corner. These runs were ``signoff sim signoff/onevane.toml compression --corner CORNER
+-j 1`` (the hold trials with ``--at hold=...``), with the array extracted and the other
+cells as schematics.
+
+Beam switching held by the rails' recovery
+------------------------------------------
+
+The function bench gave a base settling of 8.6 to 10.9 ns after a strobe, so each state
+was held 15 ns. A scratch deck of the channel with its controls stepped directly (no
+tone, states 0, 8, 12, 0 and 1 for 15 ns each, at tt) showed the cause. A jump of six
+cells pulled vb_on down by 175 mV and pushed vb_off up by 99 mV, and the bases followed
+the rails back for 11.3 ns (9.5 ns for the three cells of 0 to 8). Both rails came from
+the Miller-compensated rail_buffer, whose pass device answered a kick with the gm of its
+400 uA alone, while its sink was a fixed 400 uA, so vb_off slewed back.
+
+Each attempt was run in that deck at tt:
+
+- A 20 pF reservoir on each rail, a 1 mA sink and a 1.5 pF Miller capacitor halved the
+  kick but left 10.3 to 11.5 ns.
+- A current-mirror amplifier with a tenfold output mirror (500 uA) and 20 pF gave 8.9 to
+  11.0 ns, with vb_on 33 mV under its reference from the mirror's unequal drain voltages.
+- Tying both output devices to the rail above the loop's bandwidth, the pass device by its
+  Miller capacitor and an NMOS sink by 2 pF on its gate, gave 3.4 to 3.7 ns with 480 um of
+  pass device and 0.8 mA of sink. A 640 um pass device and a 1.2 mA sink gave 3.0 to
+  3.4 ns, base drivers of four times the width 2.7 to 2.9 ns, and a 0.6 pF reservoir in
+  place of 4 pF 2.6 to 2.8 ns. 10 pF lengthened it to 3.8 to 4.3 ns.
+- Halving vb_on's sink to save 2.5 mW left its pass device too little gm, and six cells
+  took 7.6 ns.
+
+The rails are now switch_rail, the last form above. In the same deck at the five corners
+(tt, slow_cold, fast_hot, slow_hot, fast_cold), counted from the control edge without the
+decoder, the bases settle in 2.59, 3.20, 2.32, 3.93 and 1.76 ns after 0 to 8, in 2.83,
+3.47, 2.52, 4.22 and 1.99 ns after a jump of six cells, and in 2.00 to 3.33 ns after a
+step of one cell. The bias loops' least phase margin is unchanged (74.4 to 81.8 degrees,
+the rails' own 79.3 to 84.2). The power at tt rose from 54.8 to 61.5 mW, and the strobe's
+ripple on the on-chip vcc at tt from 6.0 to 12.3 mV. The function bench now holds each
+state one clock period.

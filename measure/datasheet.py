@@ -49,8 +49,8 @@ def polar_points(frequency, s21, centre=CENTRE, where="s21"):
     return magnitude / np.mean(magnitude), np.angle(response / response[0])
 
 
-def compression_curve(folder, frequency, fit):
-    power_in, power_out, gain = post.compression_curve(Path(folder), frequency, fit)
+def compression_curve(folder, frequency, fit, settle):
+    power_in, power_out, gain = post.compression_curve(Path(folder), frequency, fit, settle)
     return power_in, power_out, gain, tone.p1db_in(power_in, gain)
 
 
@@ -59,7 +59,7 @@ def compression_options(config):
         options = post.parse(runfolder.post_arguments(config, "compression"))
     except SystemExit:
         raise MeasureError(f"{config}: the post of bench compression does not parse") from None
-    return options.freq, options.fit
+    return options.freq, options.fit, options.settle
 
 
 def mismatch_values(run, row=MISMATCH_ROW, corner="tt"):
@@ -216,8 +216,8 @@ def draw(runs, out, config, corner="tt"):
     frequency, s21 = state_responses(sparam_folder)
     delay = phase_delay(frequency, s21, where=sparam_folder)
     magnitude, phase = polar_points(frequency, s21, where=sparam_folder)
-    tone_frequency, fit = compression_options(config)
-    curve = compression_curve(runfolder.bench_folder(compression_run, "compression", corner), tone_frequency, fit)
+    tone_frequency, fit, settle = compression_options(config)
+    curve = compression_curve(runfolder.bench_folder(compression_run, "compression", corner), tone_frequency, fit, settle)
     values = mismatch_values(mismatch_run, corner=corner)
     bound = runfolder.limit(config, MISMATCH_ROW)
     labels = {run: caption(run, bench, config) for run, bench in

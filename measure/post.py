@@ -23,6 +23,10 @@ STABILITY_POINTS = 50
 SUPPLY_RAILS = (("vcc", "z_vcc"), ("vdig", "z_vdig"))
 SUPPLY_BAND = (0.1e9, 100e9)
 RF_FREQUENCY = 60e9
+COMPRESSION_SCHEDULE = ("level", "pin_dbm", "start", "flat", "finish")
+# the source's emf sets the drive exactly, so a level off by more than this is another schedule
+LEVEL_SLACK = 0.01
+TIME_SLACK = 1e-15
 
 
 def note(text):
@@ -134,27 +138,42 @@ def rf_stability(directory, options):
     return figures
 
 
-def compression_curve(directory, frequency, fit):
+def compression_schedule(path):
+    schedule = spicedata.read(path, COMPRESSION_SCHEDULE)
+    if not np.array_equal(schedule["level"], np.arange(len(schedule["level"]))):
+        raise MeasureError(f"{path}: the levels must be numbered from 0 without a gap")
+    start, flat, finish = schedule["start"], schedule["flat"], schedule["finish"]
+    if np.any(flat <= start) or np.any(finish <= flat):
+        raise MeasureError(f"{path}: every level must start, reach its drive and finish in that order")
+    if np.any(start[1:] < finish[:-1] - TIME_SLACK):
+        raise MeasureError(f"{path}: a level starts before the level ahead of it finishes")
+    return schedule
+
+
+def compression_curve(directory, frequency, fit, settle):
     """Available input power, output power and gain of each drive level, in order."""
-    runs = named_files(directory, "tone")
-    if not runs:
-        raise MeasureError(f"{directory}: no tone_N.txt")
-    if sorted(runs) != sorted(str(level) for level in range(len(runs))):
-        raise MeasureError(f"{directory}: tone files must be numbered from 0 without a gap (found {', '.join(sorted(runs))})")
+    plan = directory / "schedule.txt"
+    schedule = compression_schedule(plan)
+    path = directory / "tone.txt"
+    data = spicedata.read(path, ("time", "vsrc", "vout"))
 
     power_in, power_out = [], []
-    for level in range(len(runs)):
-        path = runs[str(level)]
-        data = spicedata.read(path, ("time", "vsrc", "vout"))
-        source, output = tones(data, frequency, data["time"][-1] - fit, data["time"][-1], path)
+    for level, (drive, flat, finish) in enumerate(zip(schedule["pin_dbm"], schedule["flat"], schedule["finish"])):
+        if finish - fit < flat + settle - TIME_SLACK:
+            raise MeasureError(f"{plan}: the fit of level {level} starts {(finish - fit - flat) * 1e12:.0f} ps after "
+                               f"its edge, sooner than the {settle * 1e12:.0f} ps that it needs to settle")
+        source, output = tones(data, frequency, finish - fit, finish, f"{path}, level {level}")
         power_in.append(tone.power_in_dbm(source))
+        if abs(power_in[-1] - drive) > LEVEL_SLACK:
+            raise MeasureError(f"{path}: level {level} holds {power_in[-1]:.3f} dBm where {plan.name} "
+                               f"gives {drive:.3f} dBm")
         power_out.append(tone.power_out_dbm(output))
     power_in, power_out = np.array(power_in), np.array(power_out)
     return power_in, power_out, power_out - power_in
 
 
 def compression(directory, options):
-    power_in, _, gain = compression_curve(directory, options.freq, options.fit)
+    power_in, _, gain = compression_curve(directory, options.freq, options.fit, options.settle)
     return {"p1db_in_dbm": tone.p1db_in(power_in, gain)}
 
 
@@ -379,7 +398,9 @@ def parse(argv):
     parsers = {name: benches.add_parser(name, parents=[common]) for name in BENCHES}
 
     parsers["compression"].add_argument("--freq", type=positive, default=60e9)
-    parsers["compression"].add_argument("--fit", type=positive, required=True, help="seconds at the end of each tone file")
+    parsers["compression"].add_argument("--fit", type=positive, required=True, help="seconds at the end of each level")
+    parsers["compression"].add_argument("--settle", type=positive, required=True,
+                                        help="least time from the end of a level's edge to its fit (s)")
 
     function_parser = parsers["function"]
     function_parser.add_argument("--t0", type=float, required=True, help="strobe of state 0 (s)")

@@ -6,7 +6,7 @@ import pytest
 
 from measure import datasheet, runfolder
 from measure.spicedata import MeasureError
-from test_measure_post import tone_files, write
+from test_measure_post import compression_files, write
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -16,6 +16,7 @@ FREQUENCY = np.arange(57e9, 64.5e9, 1e9)
 ERRORS = np.where(STATE % 2 == 1, 3.0, -2.0)
 GAINS = np.where(STATE % 4 == 1, 0.5, -1.0)
 ERRORS[0] = 0.0
+SETTLE = 150e-12
 
 
 def run_folder(root, bench, samples=0, extracted=True):
@@ -89,8 +90,8 @@ def test_sparam_failures(tmp_path):
 
 def test_compression_curve(tmp_path):
     levels = np.concatenate([[-60, -55], np.arange(-22, -8, 0.5)])
-    tone_files(tmp_path, levels)
-    power_in, power_out, gain, p1db = datasheet.compression_curve(tmp_path, 60e9, 0.3e-9)
+    compression_files(tmp_path, levels)
+    power_in, power_out, gain, p1db = datasheet.compression_curve(tmp_path, 60e9, 0.3e-9, 0.2e-9)
     assert power_in == pytest.approx(levels, abs=0.01)
     assert gain[:2] == pytest.approx([0.0, 0.0], abs=0.01)
     assert power_out == pytest.approx(power_in + gain)
@@ -99,25 +100,25 @@ def test_compression_curve(tmp_path):
 
 
 def test_compression_failures(tmp_path):
-    with pytest.raises(MeasureError, match="no tone_N.txt"):
-        datasheet.compression_curve(tmp_path, 60e9, 0.3e-9)
+    with pytest.raises(MeasureError, match="schedule.txt: no such file"):
+        datasheet.compression_curve(tmp_path, 60e9, 0.3e-9, 0.2e-9)
 
-    tone_files(tmp_path, [-60, -55, -50, -45])
-    (tmp_path / "tone_2.txt").unlink()
-    with pytest.raises(MeasureError, match="without a gap"):
-        datasheet.compression_curve(tmp_path, 60e9, 0.3e-9)
+    compression_files(tmp_path, [-60, -55, -50, -45])
+    (tmp_path / "tone.txt").unlink()
+    with pytest.raises(MeasureError, match="tone.txt: no such file"):
+        datasheet.compression_curve(tmp_path, 60e9, 0.3e-9, 0.2e-9)
 
-    tone_files(tmp_path, [-60, -55, -50, -45])
-    shutil.copy(CASES / "wrdata_word.txt", tmp_path / "tone_1.txt")
-    with pytest.raises(MeasureError, match="tone_1.txt, line 3: a value is not a number"):
-        datasheet.compression_curve(tmp_path, 60e9, 0.3e-9)
+    compression_files(tmp_path, [-60, -55, -50, -45])
+    shutil.copy(CASES / "wrdata_word.txt", tmp_path / "schedule.txt")
+    with pytest.raises(MeasureError, match="schedule.txt, line 3: a value is not a number"):
+        datasheet.compression_curve(tmp_path, 60e9, 0.3e-9, 0.2e-9)
 
 
 def test_compression_options_follow_the_config(tmp_path):
-    assert datasheet.compression_options(CONFIG) == (60e9, 250e-12)
+    assert datasheet.compression_options(CONFIG) == (60e9, 250e-12, SETTLE)
 
-    config = tmp_path / "nofit.toml"
-    config.write_text('[[bench]]\nname = "compression"\npost = "python3 -m measure.post compression --freq 60e9"\n')
+    config = tmp_path / "nosettle.toml"
+    config.write_text('[[bench]]\nname = "compression"\npost = "python3 -m measure.post compression --freq 60e9 --fit 250e-12"\n')
     with pytest.raises(MeasureError, match="does not parse"):
         datasheet.compression_options(config)
 
@@ -207,7 +208,7 @@ def test_limit(monkeypatch, tmp_path):
 def datasheet_runs(root):
     sparam_files(run_folder(root / "sparam", "sparam"))
     compression = run_folder(root / "compression", "compression")
-    tone_files(compression, np.concatenate([[-40, -35], np.arange(-24, -7, 2)]))
+    compression_files(compression, np.concatenate([[-40, -35], np.arange(-24, -7, 2)]))
     mismatch_run(root / "mismatch")
     return root
 

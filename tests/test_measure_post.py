@@ -1,5 +1,6 @@
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -7,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import post
+from measure import post, spicedata
 from test_measure_vectorsum import FOUR_POINT_TWO
 
 ROOT = Path(__file__).parent.parent
@@ -98,33 +99,75 @@ def test_sparam_needs_every_state_and_frequency(capsys, tmp_path):
 
 # compression
 
-def tone_files(directory, levels):
-    # tanh stage of gain one half from the EMF, 1 dB down at 0.142539 V peak EMF (-15.9522 dBm)
-    steps = np.random.default_rng(3).uniform(0.3e-12, 1.2e-12, 2000)
+HOLD = 0.6e-9
+EDGE = 50e-12
+
+
+def compression_files(directory, levels):
+    # one record of every level, each HOLD long, through a tanh stage of gain one half from
+    # the EMF, 1 dB down at 0.142539 V peak EMF (-15.9522 dBm)
+    levels = np.asarray(levels, dtype=float)
+    steps = np.random.default_rng(3).uniform(0.3e-12, 1.2e-12, int(1.6 * HOLD * len(levels) / 1e-12))
     time = np.concatenate([[0.0], np.cumsum(steps)])
-    time = np.append(time[time < 0.6e-9], 0.6e-9)
-    for index, level in enumerate(levels):
-        emf = np.sqrt(0.8 * 10 ** (level / 10)) * np.cos(OMEGA * time)
-        write(directory / f"tone_{index}.txt", [("time", time), ("vsrc", emf), ("vout", 0.1 * np.tanh(emf / 0.2))])
+    time = np.append(time[time < HOLD * len(levels)], HOLD * len(levels))
+    level = np.minimum((time / HOLD).astype(int), len(levels) - 1)
+    emf = np.sqrt(0.8 * 10 ** (levels[level] / 10)) * np.cos(OMEGA * time)
+    write(directory / "tone.txt", [("time", time), ("vsrc", emf), ("vout", 0.1 * np.tanh(emf / 0.2))])
+
+    start = HOLD * np.arange(len(levels))
+    write(directory / "schedule.txt", [("level", np.arange(len(levels))), ("pin_dbm", levels), ("start", start),
+                                       ("flat", start + EDGE), ("finish", start + HOLD)])
+
+
+def compression_fails(capsys, directory, message, settle="0.2e-9"):
+    fails(capsys, "compression", directory, message, "--fit", "0.3e-9", "--settle", settle)
 
 
 def test_compression(capsys, tmp_path):
-    tone_files(tmp_path, np.concatenate([[-60, -55], np.arange(-22, -8, 0.5)]))
-    code, figures, _ = run(capsys, "compression", tmp_path, "--fit", "0.3e-9")
+    compression_files(tmp_path, np.concatenate([[-60, -55], np.arange(-22, -8, 0.5)]))
+    code, figures, _ = run(capsys, "compression", tmp_path, "--fit", "0.3e-9", "--settle", "0.2e-9")
     assert code == 0
     assert figures == {"p1db_in_dbm": pytest.approx(-15.952, abs=0.03)}
 
 
 def test_compression_failures(capsys, tmp_path):
-    tone_files(tmp_path, [-60, -55, -50, -45])
-    fails(capsys, "compression", tmp_path, "never falls 1 dB", "--fit", "0.3e-9")
+    compression_files(tmp_path, [-60, -55, -50, -45])
+    compression_fails(capsys, tmp_path, "never falls 1 dB")
+    compression_fails(capsys, tmp_path, "level 0 starts 250 ps after its edge, sooner than the 300 ps", settle="0.3e-9")
 
-    (tmp_path / "tone_2.txt").unlink()
-    fails(capsys, "compression", tmp_path, "without a gap", "--fit", "0.3e-9")
+    (tmp_path / "tone.txt").unlink()
+    compression_fails(capsys, tmp_path, "tone.txt: no such file")
+
+    compression_files(tmp_path, [-60, -55, -50, -45])
+    (tmp_path / "schedule.txt").unlink()
+    compression_fails(capsys, tmp_path, "schedule.txt: no such file")
+
+    compression_files(tmp_path, [-60, -55, -50, -45])
+    shutil.copy(CASES / "wrdata_word.txt", tmp_path / "tone.txt")
+    compression_fails(capsys, tmp_path, "tone.txt, line 3: a value is not a number")
 
     with pytest.raises(SystemExit):
-        post.main(["compression", "--dir", str(tmp_path)])
-    assert "--fit" in capsys.readouterr().err
+        post.main(["compression", "--dir", str(tmp_path), "--fit", "0.3e-9"])
+    assert "--settle" in capsys.readouterr().err
+
+
+def edit_schedule(directory, column, row, value):
+    data = spicedata.read(directory / "schedule.txt")
+    data[column][row] = value
+    write(directory / "schedule.txt", list(data.items()))
+
+
+@pytest.mark.parametrize("column, row, value, message", [
+    ("pin_dbm", 2, -49.0, "level 2 holds -50.000 dBm where schedule.txt gives -49.000 dBm"),
+    ("level", 3, 4.0, "numbered from 0 without a gap"),
+    ("start", 2, 1.1e-9, "starts before the level ahead of it finishes"),
+    ("flat", 1, 1.3e-9, "in that order"),
+    ("finish", 3, 2.5e-9, "lies outside the record"),
+])
+def test_compression_fails_on_a_schedule_that_does_not_match(capsys, tmp_path, column, row, value, message):
+    compression_files(tmp_path, [-60, -55, -50, -45])
+    edit_schedule(tmp_path, column, row, value)
+    compression_fails(capsys, tmp_path, message)
 
 
 # operating
