@@ -40,16 +40,18 @@ signoff: all
 crossed: all
 	$(PYTHON) corners/crossed.py -j 4
 
-# the fitted model over the band and through a power sweep of every state, and the
-# floating-load kick, at each corner, recorded in doc/records.rst
+# the fitted model over the band and through a power sweep of every state, the
+# floating-load kick, both spiral forms' stability, the supply and the beam switching, at
+# each corner, recorded in doc/records.rst
 records: all
 	$(PYTHON) model/records.py -j 4
 
-# datasheet plots of the typical corner in doc/, from the sparam, compression and mismatch runs
+# datasheet plots of the typical corner in doc/, from the sparam, compression, mismatch and switching runs
 datasheet: all
 	signoff sim signoff/onevane.toml sparam --corner tt --samples 0 -j 4 --out build/datasheet/sparam
 	signoff sim signoff/onevane.toml compression --corner tt --samples 0 -j 4 --out build/datasheet/compression
 	signoff sim signoff/onevane.toml sparam --corner tt --samples 30 -j 4 --out build/datasheet/mismatch
+	signoff sim signoff/onevane.toml switching --corner tt --samples 0 -j 4 --out build/datasheet/switching
 	$(PYTHON) -m measure.datasheet --runs build/datasheet --out doc
 
 # touchstone files of the 16 states at the typical corner, in build/touchstone

@@ -344,7 +344,8 @@ the five locked corners, transistor-level with the array extracted, unless state
        times larger behind a resistor sized from its own wire and undamped part (vcc 3 pF
        of RF MIMs and 30 pF behind 5.4 ohm, vdd_dig 0.5 pF and 2 pF behind 22 ohm). vcc
        peaks at 5.8 to 6.6 ohm and reads 0.11 to 0.25 ohm at 60 GHz, vdd_dig's Q is 0.75
-       to 1.14, and the strobe moves vcc by 6.0 mV at tt with under 0.1 mV left after 2 ns.
+       to 1.14, and the strobe moved vcc by 6.0 mV at tt with under 0.1 mV left after 2 ns
+       (12.3 mV and under 0.05 mV with the switching rails of finding 36).
      - ``supply_impedance`` at the five corners (``make records``, doc/records.rst);
        ``function`` prints ``vcc_ripple_mv``.
    * - 33
@@ -379,6 +380,21 @@ the five locked corners, transistor-level with the array extracted, unless state
      - minor
      - Both were made again on this circuit, each figure naming its run.
      - ``make crossed``, ``make records``, ``make datasheet``.
+   * - 36
+     - The CI time does not close. From the bench times the sign-off of this channel costs
+       149 to 173 CPU-minutes, a 5-bit version with 15 ns holds 101 to 132 and the
+       receiver 85 to 112, 356 to 438 in all. This channel's run keeps only 4.4 to 6.4 of
+       8 cores busy, so all three take 56 to 100 minutes on 8 cores and over the
+       120-minute limit on 2.
+     - serious
+     - The switching rails bring every base within 5 mV in 1.8 to 4.2 ns of a strobe, so
+       the function bench holds each state one clock period (5 ns), and compression runs
+       one transient a corner. .ci/run prints the number of cores and each
+       configuration's wall and CPU time. The later versions get budgets of their own
+       (about 110 CPU-minutes for this channel, 90 for the 5-bit version and 90 for the
+       receiver), with their costly rows at tt and their tightest corners in CI and at
+       every corner in recorded make targets.
+     - The wall and CPU time that .ci/run prints for each configuration.
    * - 38
      - With the loss split, only Q at 60 GHz pins the substrate branch. Two resistances
        give Q = 15 (58 ohm or 1.1 kohm for the collector spiral), which damp the output's

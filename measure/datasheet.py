@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import post, runfolder, spicedata, tone
+from measure import post, runfolder, spicedata, switching, tone
 from measure.spicedata import MeasureError
 
 STEP = 360.0 / post.STATES
@@ -60,6 +60,26 @@ def compression_options(config):
     except SystemExit:
         raise MeasureError(f"{config}: the post of bench compression does not parse") from None
     return options.freq, options.fit, options.settle
+
+
+def switching_options(config):
+    try:
+        options = switching.parse(runfolder.post_arguments(config, "switching", "measure.switching"))
+    except SystemExit:
+        raise MeasureError(f"{config}: the post of bench switching does not parse") from None
+    return options.periods, options.settled, options.freq
+
+
+def switching_traces(folder, periods, settled, frequency):
+    """Time after each strobe, with phase and gain against the value that ends its hold."""
+    table, centre, s21, end_value = switching.responses(Path(folder), periods, settled, frequency)
+    traces = []
+    for strobe, end, before, after in zip(table["strobe"], table["end"], table["before"], table["after"]):
+        inside = (centre >= strobe) & (centre <= end - periods / frequency / 2)
+        ratio = s21[inside] / end_value(end)
+        traces.append((int(before), int(after), centre[inside] - strobe,
+                       np.degrees(np.angle(ratio)), 20 * np.log10(np.abs(ratio))))
+    return traces
 
 
 def mismatch_values(run, row=MISMATCH_ROW, corner="tt"):
@@ -207,9 +227,31 @@ def draw_mismatch(plt, values, bound, corner, path, label):
     save(plt, figure, path)
 
 
+def draw_switching(plt, traces, corner, frequency, path, label):
+    figure, (phase_axes, gain_axes) = plt.subplots(2, 1, sharex=True, figsize=(6.0, 5.0), dpi=DPI)
+    for (before, after, elapsed, phase, gain), colour in zip(traces, ("tab:blue", "tab:red", "tab:green", "tab:purple")):
+        text = f"{before} to {after} ({switching.moved_cells(before, after).count(',') + 1} cells)"
+        phase_axes.plot(elapsed * 1e9, phase, color=colour, linewidth=1, label=text)
+        gain_axes.plot(elapsed * 1e9, gain, color=colour, linewidth=1)
+    for axes, tolerance in ((phase_axes, switching.PHASE_TOLERANCE), (gain_axes, switching.GAIN_TOLERANCE)):
+        for edge in (-tolerance, tolerance):
+            axes.axhline(edge, color="0.4", linestyle="--", linewidth=0.8)
+        axes.set_ylim(-8 * tolerance, 8 * tolerance)
+        axes.grid(alpha=0.3)
+    phase_axes.set_ylabel("phase from final (deg)")
+    gain_axes.set_ylabel("gain from final (dB)")
+    gain_axes.set_xlabel("time after the strobe's clock edge (ns)")
+    phase_axes.legend(loc="upper right", fontsize=7)
+    phase_axes.set_title(f"Beam switching at {frequency / 1e9:.0f} GHz, {corner}, through the decoder", fontsize=10)
+    label(figure)
+    figure.subplots_adjust(left=0.13, right=0.97, top=0.93, bottom=0.19, hspace=0.08)
+    save(plt, figure, path)
+
+
 def draw(runs, out, config, corner="tt"):
     runs, out = Path(runs), Path(out)
     sparam_run, compression_run, mismatch_run = runs / "sparam", runs / "compression", runs / "mismatch"
+    switching_run = runs / "switching"
 
     # everything is read before anything is drawn, so a bad input leaves no partial set
     sparam_folder = runfolder.bench_folder(sparam_run, "sparam", corner)
@@ -219,9 +261,13 @@ def draw(runs, out, config, corner="tt"):
     tone_frequency, fit, settle = compression_options(config)
     curve = compression_curve(runfolder.bench_folder(compression_run, "compression", corner), tone_frequency, fit, settle)
     values = mismatch_values(mismatch_run, corner=corner)
+    periods, settled, switching_frequency = switching_options(config)
+    traces = switching_traces(runfolder.bench_folder(switching_run, "switching", corner), periods, settled,
+                              switching_frequency)
     bound = runfolder.limit(config, MISMATCH_ROW)
     labels = {run: caption(run, bench, config) for run, bench in
-              ((sparam_run, "sparam"), (compression_run, "compression"), (mismatch_run, "sparam"))}
+              ((sparam_run, "sparam"), (compression_run, "compression"), (mismatch_run, "sparam"),
+               (switching_run, "switching"))}
 
     import matplotlib
     matplotlib.use("Agg")
@@ -229,7 +275,7 @@ def draw(runs, out, config, corner="tt"):
 
     out.mkdir(parents=True, exist_ok=True)
     paths = [out / name for name in ("phase_states.png", "gain_states.png", "polar_states.png",
-                                     "compression_45.png", "mismatch_phase_rms.png")]
+                                     "compression_45.png", "mismatch_phase_rms.png", "switching.png")]
     draw_states(plt, frequency, delay, "phase delay from state 0 (deg)", f"Phase of the 16 states, {corner}",
                 paths[0], labels[sparam_run], yticks=np.arange(0, 361, 45))
     draw_states(plt, frequency, gain_db(s21), "insertion gain |S21| (dB)", f"Gain of the 16 states, {corner}",
@@ -237,12 +283,13 @@ def draw(runs, out, config, corner="tt"):
     draw_polar(plt, magnitude, phase, corner, paths[2], labels[sparam_run])
     draw_compression(plt, *curve, corner, tone_frequency, paths[3], labels[compression_run])
     draw_mismatch(plt, values, bound, corner, paths[4], labels[mismatch_run])
+    draw_switching(plt, traces, corner, switching_frequency, paths[5], labels[switching_run])
     return paths
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.datasheet")
-    parser.add_argument("--runs", type=Path, required=True, help="folder holding the sparam, compression and mismatch runs")
+    parser.add_argument("--runs", type=Path, required=True, help="folder holding the sparam, compression, mismatch and switching runs")
     parser.add_argument("--out", type=Path, default=Path("doc"))
     parser.add_argument("--config", type=Path, default=runfolder.CONFIG)
     parser.add_argument("--corner", default="tt")

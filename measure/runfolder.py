@@ -74,14 +74,17 @@ def load_config(config=CONFIG):
         raise MeasureError(f"{path}: {error}") from None
 
 
-def post_arguments(config, bench):
+def post_arguments(config, bench, module="measure.post"):
+    """The arguments of a bench's post step, which must run the given module."""
     settings = load_config(config)
     entries = [entry for entry in settings.get("bench", []) if entry.get("name") == bench]
     if len(entries) != 1:
         raise MeasureError(f"{config}: {len(entries)} benches named {bench}, where one is needed")
     words = shlex.split(entries[0].get("post", ""))
-    if words[:4] != ["python3", "-m", "measure.post", bench]:
-        raise MeasureError(f"{config}: the post of bench {bench} is not 'python3 -m measure.post {bench} ...'")
+    # measure.post takes the bench's name first
+    command = ["python3", "-m", module] + ([bench] if module == "measure.post" else [])
+    if words[:len(command)] != command:
+        raise MeasureError(f"{config}: the post of bench {bench} is not '{' '.join(command)} ...'")
     return words[3:]
 
 

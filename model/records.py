@@ -3,8 +3,8 @@
 Runs the model bench and the transistor compression bench through signoff, then the
 fitted model over 50 to 70 GHz and through an input power sweep of every state, and
 writes doc/records.rst. The kick bench, the transistor channel's common-mode ring into a
-floating load, the stability bench in both spiral forms and the supply bench run at the
-same corners. A step that fails is recorded with its message.
+floating load, the stability bench in both spiral forms, the supply bench and the
+switching bench run at the same corners. A step that fails is recorded with its message.
 """
 import argparse
 import csv
@@ -286,20 +286,78 @@ def supply_records(corners, jobs, out):
     return lines, failures
 
 
+SWITCHING_TITLE = "Beam switching"
+
+
+def switching_times(log, names=None):
+    """Switch time of each transition in the order printed, and the worst, from a post log."""
+    if not log.is_file():
+        raise MeasureError(f"{log}: missing")
+    printed_names = [line.partition(" = ")[0] for line in log.read_text().splitlines()
+                     if line.startswith("switch_time_") and " = " in line]
+    transitions = [name for name in printed_names if name != "switch_time_ns"]
+    if not transitions:
+        raise MeasureError(f"{log}: no switch_time of any transition")
+    keys = [name[len("switch_time_"):-len("_ns")] for name in transitions]
+    if names is not None and keys != list(names):
+        raise MeasureError(f"{log}: transitions {', '.join(keys)} differ from {', '.join(names)}")
+    figures = printed(log, ["switch_time_ns", *transitions])
+    times = {key: figures[name] for key, name in zip(keys, transitions)}
+    if abs(max(times.values()) - figures["switch_time_ns"]) > 1e-9 * max(1.0, figures["switch_time_ns"]):
+        raise MeasureError(f"{log}: switch_time_ns is not the worst transition's")
+    return times, figures["switch_time_ns"]
+
+
+def switching_records(corners, jobs, out):
+    """Section of the switching bench's times from strobe to settled phase and gain, and its failures."""
+    folder = out / "switching"
+    if folder.exists():
+        shutil.rmtree(folder)
+    sim = ["signoff", "sim", "signoff/onevane.toml", "switching", "--corner", ",".join(corners),
+           "--samples", "0", "-j", str(jobs), "--out", str(folder)]
+    status = run(sim, out / "switching.log")
+    failures = [] if status == 0 else [f"``{' '.join(sim)}`` exited with {status}; see its log"]
+
+    rows, names = [], None
+    for corner in corners:
+        try:
+            times, worst = switching_times(folder / "spec/switching" / corner / "post.log", names)
+        except (MeasureError, OSError, ValueError) as error:
+            failures.append(f"{corner}: {error}")
+            continue
+        names = list(times)
+        rows.append([corner] + [f"{value:.2f}" for value in times.values()] + [f"{worst:.2f}"])
+
+    header = ["corner"] + [name.replace("_", " to ") for name in names or []] + ["worst"]
+    lines = [SWITCHING_TITLE, "-" * len(SWITCHING_TITLE), "",
+             "Time in ns from the clock edge of a strobe until the output's phase stays within 1 degree",
+             "and its gain within 0.1 dB of the values that end the hold, with a continuous 60 GHz tone",
+             "and the decoder driving the cells. 0 to 8 moves three cells of the I path, 8 to 12 three",
+             "cells of each path, and 12 to 13 one cell. These figures are transistor-level, with the",
+             "drawn steering array extracted and the other blocks from their schematics, from",
+             f"``{' '.join(sim[:-2])} --out build/records/switching`` (bench/switching.sp), run by",
+             "``make records``.", ""]
+    lines += table(header, rows)
+    if failures:
+        lines += ["Failures of this run:", ""] + [f"- {failure}" for failure in failures] + [""]
+    return lines, failures
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("-j", "--jobs", type=int, default=4)
     parser.add_argument("--out", default="build/records")
     parser.add_argument("--doc", default="doc/records.rst")
-    parser.add_argument("--section", choices=["all", "kick", "stability", "supply"], default="all",
-                        help="kick, stability or supply reruns that section's bench alone and replaces it in the records")
+    parser.add_argument("--section", choices=["all", "kick", "stability", "supply", "switching"], default="all",
+                        help="kick, stability, supply or switching reruns that section's bench alone and replaces it in the records")
     options = parser.parse_args()
     corners = options.corners.split(",")
     out = ROOT / options.out
     if options.section != "all":
         out.mkdir(parents=True, exist_ok=True)
-        sections = {"kick": kick_records, "stability": stability_records, "supply": supply_records}
+        sections = {"kick": kick_records, "stability": stability_records, "supply": supply_records,
+                    "switching": switching_records}
         section, failures = sections[options.section](corners, options.jobs, out)
         try:
             text = splice((ROOT / options.doc).read_text(), section)
@@ -393,11 +451,13 @@ def main():
     lines += section
     section, supply_failures = supply_records(corners, options.jobs, out)
     lines += section
+    section, switching_failures = switching_records(corners, options.jobs, out)
+    lines += section
 
     lines += ["Failures", "--------", ""]
     lines += [f"- {failure}" for failure in failures] if failures else ["None in this run."]
     (ROOT / options.doc).write_text("\n".join(lines).rstrip() + "\n")
-    later = kick_failures + stability_failures + supply_failures
+    later = kick_failures + stability_failures + supply_failures + switching_failures
     print(f"wrote {options.doc}, {len(failures) + len(later)} failures")
     return 1 if failures or later else 0
 

@@ -7,6 +7,7 @@ import pytest
 from measure import datasheet, runfolder
 from measure.spicedata import MeasureError
 from test_measure_post import compression_files, write
+from test_measure_switching import write_run as switching_files
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -210,6 +211,7 @@ def datasheet_runs(root):
     compression = run_folder(root / "compression", "compression")
     compression_files(compression, np.concatenate([[-40, -35], np.arange(-24, -7, 2)]))
     mismatch_run(root / "mismatch")
+    switching_files(run_folder(root / "switching", "switching"), [(0, 8, 0.4e-9, 0.6e-9, 0.05), (8, 9, 0.2e-9, 0.3e-9, -0.03)])
     return root
 
 
@@ -218,7 +220,8 @@ def test_main_writes_every_plot(monkeypatch, tmp_path, capsys):
     runs = datasheet_runs(tmp_path / "runs")
     assert datasheet.main(["--runs", str(runs), "--out", str(tmp_path / "doc"), "--config", str(CONFIG)]) == 0
     written = sorted(path.name for path in (tmp_path / "doc").iterdir())
-    assert written == ["compression_45.png", "gain_states.png", "mismatch_phase_rms.png", "phase_states.png", "polar_states.png"]
+    assert written == ["compression_45.png", "gain_states.png", "mismatch_phase_rms.png", "phase_states.png", "polar_states.png",
+                       "switching.png"]
     for name in written:
         data = (tmp_path / "doc" / name).read_bytes()
         assert data.startswith(b"\x89PNG") and len(data) < 80_000
@@ -230,4 +233,36 @@ def test_main_fails_plainly(monkeypatch, tmp_path, capsys):
     shutil.rmtree(runs / "compression" / "spec" / "compression" / "tt")
     assert datasheet.main(["--runs", str(runs), "--out", str(tmp_path / "doc")]) == 1
     assert "measure.datasheet:" in capsys.readouterr().err
+    assert not (tmp_path / "doc").exists()
+
+
+# switching
+
+def test_switching_traces(tmp_path):
+    from test_measure_switching import state_phase
+    switching_files(tmp_path, [(0, 8, 0.4e-9, 0.6e-9, 0.05), (8, 9, 0.2e-9, 0.3e-9, -0.03)])
+    traces = datasheet.switching_traces(tmp_path, 6, 0.5e-9, 60e9)
+    assert [(before, after) for before, after, *_ in traces] == [(0, 8), (8, 9)]
+    for (before, after, elapsed, phase, gain), tau in zip(traces, (0.4e-9, 0.2e-9)):
+        step = state_phase(after) - state_phase(before)
+        later = np.flatnonzero(elapsed >= 3 * tau)[0]
+        assert phase[later] == pytest.approx(-step * np.exp(-elapsed[later] / tau), abs=0.02 * abs(step))
+        assert abs(phase[-1]) < 0.05 and abs(gain[-1]) < 0.01
+
+
+def test_switching_options_follow_the_config(monkeypatch, tmp_path):
+    monkeypatch.chdir(ROOT)
+    assert datasheet.switching_options(CONFIG) == (6, 0.5e-9, 60e9)
+    config = tmp_path / "other.toml"
+    config.write_text('[[bench]]\nname = "switching"\npost = "python3 -m measure.post switching"\n')
+    with pytest.raises(MeasureError, match="is not 'python3 -m measure.switching"):
+        datasheet.switching_options(config)
+
+
+def test_main_fails_without_a_switching_run(monkeypatch, tmp_path, capsys):
+    monkeypatch.chdir(ROOT)
+    runs = datasheet_runs(tmp_path / "runs")
+    (runs / "switching" / "spec" / "switching" / "tt" / "strobes.txt").unlink()
+    assert datasheet.main(["--runs", str(runs), "--out", str(tmp_path / "doc")]) == 1
+    assert "strobes.txt" in capsys.readouterr().err
     assert not (tmp_path / "doc").exists()

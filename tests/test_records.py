@@ -100,3 +100,41 @@ def test_series_configuration(tmp_path, monkeypatch):
     monkeypatch.setattr(records, "ROOT", tmp_path)
     with pytest.raises(MeasureError, match="no single line"):
         records.series_configuration(tmp_path)
+
+
+SWITCHING = """0 to 8: i1 straight to crossed, i2 straight to crossed, i3 straight to crossed
+switch_time_ns = 3.2
+switch_time_0_8_ns = 2.5
+phase_step_0_8_deg = 180.1
+switch_time_8_12_ns = 3.2
+switch_time_12_13_ns = 1.9
+"""
+
+
+def test_switching_times(tmp_path):
+    log = tmp_path / "post.log"
+    log.write_text(SWITCHING)
+    times, worst = records.switching_times(log)
+    assert times == {"0_8": 2.5, "8_12": 3.2, "12_13": 1.9} and worst == 3.2
+    assert list(records.switching_times(log, ["0_8", "8_12", "12_13"])[0]) == ["0_8", "8_12", "12_13"]
+    with pytest.raises(MeasureError, match="differ from"):
+        records.switching_times(log, ["0_8", "12_13", "8_12"])
+
+    # the worst must be the largest whichever transition holds it
+    log.write_text(SWITCHING.replace("switch_time_ns = 3.2", "switch_time_ns = 2.5"))
+    with pytest.raises(MeasureError, match="not the worst"):
+        records.switching_times(log)
+    log.write_text(SWITCHING.replace("8_12_ns = 3.2", "8_12_ns = 1.2").replace("switch_time_ns = 3.2", "switch_time_ns = 2.5"))
+    assert records.switching_times(log)[1] == 2.5
+
+    log.write_text(SWITCHING.replace("switch_time_ns = 3.2\n", ""))
+    with pytest.raises(MeasureError, match="no switch_time_ns"):
+        records.switching_times(log)
+    log.write_text(SWITCHING.replace("= 1.9", "= 1.9.0"))
+    with pytest.raises(ValueError):
+        records.switching_times(log)
+    log.write_text("0 to 8: no cell\n")
+    with pytest.raises(MeasureError, match="no switch_time"):
+        records.switching_times(log)
+    with pytest.raises(MeasureError, match="missing"):
+        records.switching_times(tmp_path / "none.log")

@@ -83,7 +83,8 @@ On the schematic with the array extracted (`signoff sim signoff/onevane.toml
 supply_impedance` at the five corners, state 0), vcc peaks at 5.8 to 6.6 ohm between 1.4
 and 2.0 GHz and reads 0.11 to 0.25 ohm at 60 GHz. vdd_dig peaks at 26 to 30 ohm between
 5.2 and 7.4 GHz with a Q of 0.75 to 1.14. In the function bench at tt a strobe moves the
-on-chip vcc by 6.0 mV peak to peak (vcc_ripple_mv), and under 0.1 mV remains after 2 ns.
+on-chip vcc by 12.3 mV peak to peak (vcc_ripple_mv), and under 0.05 mV remains from 2 ns
+after it to the state's tone.
 
 ### Common mode
 
@@ -177,14 +178,31 @@ The input pair's base then sits 50 to 70 mV above its collectors at every supply
 temperature. The vb_on drop is 0.26 V at 27 C (PTAT, 0.22 to 0.32 V over temperature),
 which holds every npn13G2 under 1.45 V at 2.625 V. The input tail is four Nx = 2 devices
 at twice the unit's current density with 73 ohm each, so that its Vbe takes part of the
-degeneration and the tail keeps 0.35 V of Vce at 2.375 V. The rail buffer's pass device
-is 160/0.5 um, so that its gate stays within 1 V of vcc and the error amplifier's input
-pair stays saturated at the smallest drop.
+degeneration and the tail keeps 0.35 V of Vce at 2.375 V. Each rail's pass device is
+short and wide (160/0.5 um on vb_in, 640/0.5 um on vb_on and vb_off), so that its gate
+stays within 1 V of vcc and the error amplifier's input pair stays saturated at the
+smallest drop.
 
 The start-up and stability benches load the bias with the whole channel through the
-supply network. The base nets settle within 5 mV in up to 11 ns after a strobe, set by
-the recovery of the shared vb_on and vb_off rails from the strobe's kick, so the
-function bench holds each state 15 ns, three clock periods at 200 MHz.
+supply network.
+
+### Beam switching
+
+A strobe moves each switching base's 0.6 pF by 0.35 V, so a jump of three cells in each
+path (state 8 to 12) draws about 1.3 pC from vb_on and returns as much to vb_off within a
+nanosecond, far faster than any bias loop. Both rails therefore come from switch_rail
+(circuit/bias.sp), whose two output devices are tied to the rail above the loop's
+bandwidth and answer the kick as diodes would. The 640/0.5 um pass device follows the rail
+through its 4 pF Miller capacitor, and a 600/0.5 um NMOS sink through 2 pF on its gate,
+which 59 kohm holds at 60 times a replica's current (1.2 mA) below a few MHz. The loop
+only holds the level. The base drivers' level shifters and gate inverters are sized for
+speed, because their delay adds to every switch. The beam-switching time is then set by
+the drivers' break-before-make and the rails' recovery together.
+
+The function bench holds each state one clock period (5 ns at 200 MHz), with load and
+strobe high on every edge, which strobes the state loaded on the edge before and loads
+the next. Its base-settling check stays, and a base still moving when the state's tone
+starts fails the bench.
 
 Every resistor stays within the kit's current limit per width (rsil 2 mA/um, rppd
 1.2 mA/um, rhigh 0.6 mA/um, from the PCells), the output degeneration being the closest
@@ -314,15 +332,24 @@ side, a common-mode current kick into both outputs, and the ratio of the ring's 
 1 ns later to its start, which must show a decaying ring. The same target runs the
 stability bench at the five corners in both spiral forms, the split one of the sign-off
 and the whole-series one (spiral_form = 1 on a copy of the configuration), and the
-supply bench below. `python3 model/records.py --section kick` (or `stability`, or
-`supply`) reruns one section alone. The kick and supply benches have no row, so
-`signoff run` leaves them out.
+supply and switching benches below. `python3 model/records.py --section kick` (or
+`stability`, `supply` or `switching`) reruns one section alone. The kick, supply and
+switching benches have no row, so `signoff run` leaves them out.
 
 The supply bench (`signoff sim signoff/onevane.toml supply_impedance --corner tt`) drives
 1 A into the on-chip vcc and then into vdd_dig, from 0.1 to 100 GHz in state 0, and prints
 each rail's peak impedance and its frequency, vcc's impedance at 60 GHz and vdd_dig's Q,
 taken as the peak's frequency over its half-power bandwidth. It takes about 30 s a
 corner.
+
+The switching bench (`signoff sim signoff/onevane.toml switching --corner tt`) runs a
+continuous 60 GHz tone at the function bench's level through the channel while the
+decoder strobes it from state 0 to 8 (three cells of the I path), 8 to 12 (three cells of
+each path) and 12 to 13 (one cell), holding each state 10 ns. measure/switching.py fits
+the output against the source over a sliding window of six periods and prints, for each
+transition, the time from the strobe's clock edge until the phase stays within 1 degree
+and the gain within 0.1 dB of the values that end the hold (switch_time_ns is the
+worst). It takes about 15 minutes a corner.
 
 `make datasheet` redraws the plots in doc/ from runs at tt with the array extracted, and
 `make touchstone` writes one .s2p file a state, 1 to 200 GHz at 100 ohm differential,
