@@ -698,3 +698,31 @@ step of one cell. The bias loops' least phase margin is unchanged (74.4 to 81.8 
 the rails' own 79.3 to 84.2). The power at tt rose from 54.8 to 61.5 mW, and the strobe's
 ripple on the on-chip vcc at tt from 6.0 to 12.3 mV. The function bench now holds each
 state one clock period.
+
+Start-up slow ramp that crawls at fast_hot
+------------------------------------------
+
+With the switching rails and the wider base drivers, the start-up bench's 10 ms ramp at
+fast_hot cut its step from 2 us to a few nanoseconds from about 6.2 ms (1.6 V of supply)
+on, and needed about 22 minutes where it had taken under 2 minutes. No oscillation lies
+behind it: the channel held at 1.65 V with steps of 0.2 ns or less settled without one
+(a scratch run of 2 us at fast_hot). Copies with the released base drivers, or with the
+sink's gate tied to its replica, ran the same ramp in under 2.5 minutes, but each of
+those gives up part of the switching speed.
+
+The slow ramp alone was run in scratch decks at the five corners, on the channel and on
+the copy without the start-up device, at several values of gmin. Each value crawled or
+stopped early in exactly one of the ten:
+
+- 0.3 nS: the copy at slow_hot crawled.
+- 0.5 and 0.7 nS: the copy at fast_hot crawled.
+- 1 nS: the channel at fast_hot crawled and finished.
+- 1.2 nS: the channel at fast_hot and at slow_hot had not finished after 4 minutes.
+- 1.5 nS: the channel at fast_cold stopped at 2.49 ms.
+- 2 nS: the channel at slow_hot crawled.
+
+Gear of order one, reltol 1e-3 and a 1 us step at 1 nS crawled at fast_hot as well. A
+run that stops early voids the sign-off's run, while one that crawls still finishes, so
+the ramp keeps 1 nS and the bench's time-out is raised to 50 minutes. At the other four
+corners the whole bench took 2.4 to 2.7 minutes. The root cause in the solver was not
+found.

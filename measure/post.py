@@ -423,20 +423,25 @@ def run_folder(directory):
     return directory
 
 
-def main(argv=None):
-    options = parse(argv)
+def report(prefix, measure):
+    """Prints the figures that measure() returns as 'name = value', or its failure; the exit code."""
     try:
-        figures = BENCHES[options.bench](run_folder(options.dir), options)
+        figures = measure()
         for name, value in figures.items():
             if not math.isfinite(value):
                 raise MeasureError(f"{name} came out as {value}")
     except MeasureError as error:
-        print(f"measure.post {options.bench}: {error}", file=sys.stderr)
+        print(f"{prefix}: {error}", file=sys.stderr)
         return 1
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv=None):
+    options = parse(argv)
+    return report(f"measure.post {options.bench}", lambda: BENCHES[options.bench](run_folder(options.dir), options))
 
 
 if __name__ == "__main__":

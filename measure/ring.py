@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import spicedata
-from measure.post import run_folder
+from measure.post import report, run_folder
 from measure.spicedata import MeasureError
 
 BAND = (20e9, 150e9)
@@ -123,18 +123,8 @@ def main(argv=None):
     parser.add_argument("--delay", type=positive, default=1e-9, help="from the first window to the second (s)")
     parser.add_argument("--window", type=positive, default=100e-12, help="length of each window (s)")
     options = parser.parse_args(argv)
-    try:
-        figures = kick(run_folder(options.dir), options.states, options.start, options.delay, options.window)
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise MeasureError(f"{name} came out as {value}")
-    except MeasureError as error:
-        print(f"measure.ring: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("measure.ring",
+                  lambda: kick(run_folder(options.dir), options.states, options.start, options.delay, options.window))
 
 
 if __name__ == "__main__":

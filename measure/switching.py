@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import spicedata, states
-from measure.post import run_folder
+from measure.post import report, run_folder
 from measure.spicedata import MeasureError
 
 FREQUENCY = 60e9
@@ -201,18 +201,8 @@ def parse(argv):
 
 def main(argv=None):
     options = parse(argv)
-    try:
-        figures = switching(run_folder(options.dir), options.periods, options.settled, options.freq)
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise MeasureError(f"{name} came out as {value}")
-    except MeasureError as error:
-        print(f"measure.switching: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("measure.switching",
+                  lambda: switching(run_folder(options.dir), options.periods, options.settled, options.freq))
 
 
 if __name__ == "__main__":
