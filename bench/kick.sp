@@ -29,7 +29,10 @@ xdut in_p in_n out_p out_n vcc vdd_dig 0
 
 * trapezoidal integration, because gear's numerical damping at 0.25 ps is 1.4 % per
 * 100 ps at 70 ghz, as large as the growth that the bench must see
-.options method=trap reltol=1e-4
+* noopiter: with the switching rails plain newton and the stepping from its iterate failed
+* at tt in state 0, and the transient operating point with them; gmin stepping from the
+* junction guess is what the other operating-point decks take
+.options method=trap reltol=1e-4 noopiter
 .control
 set num_threads=1
 set wr_singlescale

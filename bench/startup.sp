@@ -62,8 +62,9 @@ wrdata startup_fast_ramp.txt vr drop_on drop_off drop_in
 * iterations a step there against 5 at 1 nS. 1 nS is 3 nA across a junction at the full
 * supply. the held run below keeps the configuration's 0.1 nS, which reset reloads: at
 * 1 nS a copy without the start-up device started at fast_hot within 5 us of the release
-* at 1 nS the channel's step collapses at fast_hot from about 6.2 ms, and the run takes about
-* 22 minutes; every other value tried from 0.3 to 2 nS crawled or stopped in another corner
+* at 1 nS the channel's step collapses at fast_hot from about 6.2 ms, and the run took 48
+* minutes in a clean-clone sign-off; every other value tried from 0.3 to 2 nS crawled or
+* stopped at another corner, and a 1 ms ramp crawled there as well
 reset
 option gmin=1e-9
 alter @vsup[pwl] = [ 0 0 10m $vdd_final ]

@@ -235,7 +235,7 @@ offset is removed.
      - -11.2
    * - Power at the corner's supply (mW)
      - at most 65 at tt
-     - 54.8
+     - 61.5
      -
      -
      -
@@ -263,25 +263,25 @@ offset is removed.
      - 16
    * - RMS phase error through the decoder (deg)
      -
-     - 3.03
-     - 2.89
-     - 3.69
-     - 3.10
-     - 3.46
+     - 3.13
+     - 2.96
+     - 3.79
+     - 3.31
+     - 3.50
    * - Base-net settling after a strobe, worst of 18 nets (ns)
      -
-     - 8.6
-     - 9.6
-     - 7.6
-     - 10.9
-     - 6.6
+     - 2.68
+     - 3.22
+     - 2.44
+     - 3.85
+     - 1.83
    * - Ripple on the on-chip vcc after a strobe (mV peak to peak)
      -
-     - 6.0
-     - 3.1
-     - 9.9
-     - 1.9
-     - 12.6
+     - 12.3
+     - 5.4
+     - 16.7
+     - 5.0
+     - 20.7
    * - Start-up ratio, worst of three runs
      - 0.9 to 1.1
      - 1.00
@@ -305,11 +305,11 @@ offset is removed.
      - 1.0013
    * - Least common-mode mu, 1 to 200 GHz, 16 states
      - at least 1
-     - 1.0176
-     - 1.0214
-     - 1.0142
-     - 1.0230
-     - 1.0135
+     - 1.0179
+     - 1.0217
+     - 1.0145
+     - 1.0233
+     - 1.0138
    * - Least mu, 10 to 200 GHz
      -
      - 1.077
@@ -319,34 +319,81 @@ offset is removed.
      - 1.076
    * - Least common-mode mu, 10 to 200 GHz
      -
-     - 1.419
-     - 1.417
+     - 1.415
+     - 1.411
      - 1.385
-     - 1.491
-     - 1.330
+     - 1.487
+     - 1.332
    * - Least common-mode mu, 50 to 70 GHz
      -
      - 3.97
-     - 4.01
+     - 4.02
      - 3.92
-     - 4.40
+     - 4.41
      - 3.24
 
 The least mu over 1 to 200 GHz lies at 1 GHz in every corner, in both modes, where the
 ports are nearly lossless through their coupling capacitors, and the differential mu
 from 10 GHz up lies at 10 GHz, where the output port looks into the collector spirals
-alone. The common-mode mu from 10 GHz up lies at 135 to 138 GHz (the output's common-
-mode resonance) or at 10 GHz. The same bench with the whole spiral loss in the series
+alone. The common-mode mu from 10 GHz up lies at 138 GHz (the output's common-mode
+resonance) or at 10 GHz. The same bench with the whole spiral loss in the series
 form, and the supply's peak impedance at each corner, are in doc/records.rst. The input
 pair's base-collector voltage is at most 0.072 V at every corner. The lowest Vce is
 always the input tail's.
+
+Beam switching
+--------------
+
+A strobe switches all 18 cell controls on one clock edge, and the rails that feed the
+switching bases recover from the strobe's kick within a few nanoseconds. The switching
+bench (bench/switching.sp) runs a continuous 60 GHz tone at -33 dBm available through the
+channel while the decoder strobes it, and fits the output against the source over a
+sliding window of six periods. The switching time runs from the strobe's clock edge until
+the phase stays within 1 degree and the gain within 0.1 dB of the values that end a 10 ns
+hold. The table is from ``make records`` (``signoff sim signoff/onevane.toml switching``
+at the five corners, array extracted, rest schematic).
+
+.. list-table:: Switching time (ns), extracted array, rest schematic
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Transition
+     - tt
+     - slow_cold
+     - fast_hot
+     - slow_hot
+     - fast_cold
+   * - 0 to 8, three cells of the I path
+     - 2.33
+     - 2.69
+     - 2.12
+     - 3.33
+     - 1.77
+   * - 8 to 12, three cells of each path
+     - 2.42
+     - 2.74
+     - 2.21
+     - 3.48
+     - 1.85
+   * - 12 to 13, one cell
+     - 1.78
+     - 2.08
+     - 1.63
+     - 2.60
+     - 1.36
+
+.. figure:: switching.png
+
+   Phase and gain against their final values after each strobe of the switching bench at
+   tt (``make datasheet``, extracted array, rest schematic). The dashed lines are 1 degree
+   and 0.1 dB.
 
 Mismatch
 --------
 
 The fixed-seed mismatch run (30 samples at tt, in the same ``signoff run
 signoff/onevane.toml``, extracted array) gave an RMS phase error at 60 GHz of 2.41 to
-6.13 degrees against the specification's 13 degrees for the worst sample. The plot below
+6.27 degrees against the specification's 13 degrees for the worst sample. The plot below
 is from ``make datasheet``, whose 30 samples gave the same figures. The kit draws each
 npn13G2 instance's area with a 10 % sigma whatever its size, so the input pair's I/Q
 split and the steering cells' shares set the spread.

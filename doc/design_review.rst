@@ -65,7 +65,8 @@ row. The table keeps each finding, the fix taken and the run that covers it.
      - serious
      - Each state is held 20 ns and the tone runs only in the last 0.5 ns of it. One
        strobe was timed at slow_cold before the full sequence was written. Since the
-       review of the release each state is held 15 ns, as long as its base nets need.
+       review of the release each state is held 15 ns, as long as its base nets needed,
+       and with the switching rails of finding 36 one clock period (5 ns).
      - ``function`` prints its own wall time, which must stay at or below 10 minutes.
    * - 7
      - Referencing the function window to state 0 adds state 0's own error to every
@@ -343,8 +344,8 @@ the five locked corners, transistor-level with the array extracted, unless state
      - circuit/decoupling.sp: each rail keeps a small undamped part and puts a bulk four
        times larger behind a resistor sized from its own wire and undamped part (vcc 3 pF
        of RF MIMs and 30 pF behind 5.4 ohm, vdd_dig 0.5 pF and 2 pF behind 22 ohm). vcc
-       peaks at 5.8 to 6.6 ohm and reads 0.11 to 0.25 ohm at 60 GHz, vdd_dig's Q is 0.75
-       to 1.14, and the strobe moved vcc by 6.0 mV at tt with under 0.1 mV left after 2 ns
+       peaks at 5.7 to 6.5 ohm and reads 0.11 to 0.25 ohm at 60 GHz, vdd_dig's Q is 0.73
+       to 1.10 (with the switching rails), and the strobe moved vcc by 6.0 mV at tt with under 0.1 mV left after 2 ns
        (12.3 mV and under 0.05 mV with the switching rails of finding 36).
      - ``supply_impedance`` at the five corners (``make records``, doc/records.rst);
        ``function`` prints ``vcc_ripple_mv``.
@@ -387,13 +388,16 @@ the five locked corners, transistor-level with the array extracted, unless state
        8 cores busy, so all three take 56 to 100 minutes on 8 cores and over the
        120-minute limit on 2.
      - serious
-     - The switching rails bring every base within 5 mV in 1.8 to 4.2 ns of a strobe, so
+     - The switching rails bring every base within 5 mV in 1.8 to 3.9 ns of a strobe, so
        the function bench holds each state one clock period (5 ns), and compression runs
-       one transient a corner. .ci/run prints the number of cores and each
-       configuration's wall and CPU time. The later versions get budgets of their own
-       (about 110 CPU-minutes for this channel, 90 for the 5-bit version and 90 for the
-       receiver), with their costly rows at tt and their tightest corners in CI and at
-       every corner in recorded make targets.
+       one transient a corner (215 to 311 s against 592 to 1022 s). .ci/run prints the
+       number of cores and each configuration's wall and CPU time. The later versions get
+       budgets of their own (about 110 CPU-minutes for this channel, 90 for the 5-bit
+       version and 90 for the receiver), with their costly rows at tt and their tightest
+       corners in CI and at every corner in recorded make targets. The time does not close
+       yet: the start-up bench's slow ramp at fast_hot crawls since the switching rails
+       came in (48 minutes in a clean-clone sign-off, doc/failures.rst), and that one run
+       sets this channel's wall time.
      - The wall and CPU time that .ci/run prints for each configuration.
    * - 38
      - With the loss split, only Q at 60 GHz pins the substrate branch. Two resistances

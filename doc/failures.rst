@@ -704,7 +704,8 @@ Start-up slow ramp that crawls at fast_hot
 
 With the switching rails and the wider base drivers, the start-up bench's 10 ms ramp at
 fast_hot cut its step from 2 us to a few nanoseconds from about 6.2 ms (1.6 V of supply)
-on, and needed about 22 minutes where it had taken under 2 minutes. No oscillation lies
+on. In a clean-clone sign-off that corner's bench took 48 minutes, where it had taken
+under 3, and scratch copies of the same deck took 15 to 22 minutes. No oscillation lies
 behind it: the channel held at 1.65 V with steps of 0.2 ns or less settled without one
 (a scratch run of 2 us at fast_hot). Copies with the released base drivers, or with the
 sink's gate tied to its replica, ran the same ramp in under 2.5 minutes, but each of
@@ -721,8 +722,10 @@ stopped early in exactly one of the ten:
 - 1.5 nS: the channel at fast_cold stopped at 2.49 ms.
 - 2 nS: the channel at slow_hot crawled.
 
-Gear of order one, reltol 1e-3 and a 1 us step at 1 nS crawled at fast_hot as well. A
-run that stops early voids the sign-off's run, while one that crawls still finishes, so
-the ramp keeps 1 nS and the bench's time-out is raised to 50 minutes. At the other four
+At 1 nS, gear of order one, reltol 1e-3 and a 1 us step crawled at fast_hot as well, and
+a 1 ms ramp had not ended there after 5 minutes. A 1 pS shunt on every node ran fast_hot
+in under 2 minutes but made tt crawl on the channel and on the copy. A run that stops
+early voids the sign-off's run, while one that crawls still finishes, so the ramp keeps
+10 ms and 1 nS and the bench's time-out is raised to 80 minutes. At the other four
 corners the whole bench took 2.4 to 2.7 minutes. The root cause in the solver was not
-found.
+found, and that corner's bench sets the sign-off's wall time.

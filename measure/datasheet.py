@@ -230,7 +230,8 @@ def draw_mismatch(plt, values, bound, corner, path, label):
 def draw_switching(plt, traces, corner, frequency, path, label):
     figure, (phase_axes, gain_axes) = plt.subplots(2, 1, sharex=True, figsize=(6.0, 5.0), dpi=DPI)
     for (before, after, elapsed, phase, gain), colour in zip(traces, ("tab:blue", "tab:red", "tab:green", "tab:purple")):
-        text = f"{before} to {after} ({switching.moved_cells(before, after).count(',') + 1} cells)"
+        cells = switching.moved_cells(before, after).count(",") + 1
+        text = f"{before} to {after} ({cells} cell{'' if cells == 1 else 's'})"
         phase_axes.plot(elapsed * 1e9, phase, color=colour, linewidth=1, label=text)
         gain_axes.plot(elapsed * 1e9, gain, color=colour, linewidth=1)
     for axes, tolerance in ((phase_axes, switching.PHASE_TOLERANCE), (gain_axes, switching.GAIN_TOLERANCE)):

@@ -80,9 +80,9 @@ undamped part and the channel's own load.
 | vdd_dig | 0.5 pF, one 18 um cap_cmim | 2 pF, one 36 um cap_cmim | 22 ohm rsil, 2 um wide |
 
 On the schematic with the array extracted (`signoff sim signoff/onevane.toml
-supply_impedance` at the five corners, state 0), vcc peaks at 5.8 to 6.6 ohm between 1.4
-and 2.0 GHz and reads 0.11 to 0.25 ohm at 60 GHz. vdd_dig peaks at 26 to 30 ohm between
-5.2 and 7.4 GHz with a Q of 0.75 to 1.14. In the function bench at tt a strobe moves the
+supply_impedance` at the five corners, state 0, in `make records`), vcc peaks at 5.7 to
+6.5 ohm between 1.35 and 1.95 GHz and reads 0.11 to 0.25 ohm at 60 GHz. vdd_dig peaks at
+25 to 28 ohm between 5.0 and 7.2 GHz with a Q of 0.73 to 1.10. In the function bench at tt a strobe moves the
 on-chip vcc by 12.3 mV peak to peak (vcc_ripple_mv), and under 0.05 mV remains from 2 ns
 after it to the state's tone.
 
@@ -197,7 +197,10 @@ through its 4 pF Miller capacitor, and a 600/0.5 um NMOS sink through 2 pF on it
 which 59 kohm holds at 60 times a replica's current (1.2 mA) below a few MHz. The loop
 only holds the level. The base drivers' level shifters and gate inverters are sized for
 speed, because their delay adds to every switch. The beam-switching time is then set by
-the drivers' break-before-make and the rails' recovery together.
+the drivers' break-before-make and the rails' recovery together. From the strobe's clock
+edge the output's phase is within 1 degree and its gain within 0.1 dB of their final
+values in 1.85 to 3.48 ns over the five corners after the largest jump (state 8 to 12,
+three cells a path, switching bench in `make records`, array extracted).
 
 The function bench holds each state one clock period (5 ns at 200 MHz), with load and
 strobe high on every edge, which strobes the state loaded on the edge before and loads
@@ -231,16 +234,18 @@ fast_hot (ff, bcs, 2.625 V, 85 C), slow_hot (ss, wcs, 2.375 V, 85 C) and fast_co
 | average insertion gain at 60 GHz | at least -4 dB | 3.38 | 1.11 | 5.26 | -2.19 | 8.24 |
 | average gain at 57 and 64 GHz |  | 2.73, 2.47 | 0.90, -0.22 | 4.23, 4.85 | -2.12, -3.43 | 6.64, 8.31 |
 | input P1dB, 45 degree state (dBm) | at least -14 dBm | -7.4 | -9.1 | -5.7 | -3.8 | -11.2 |
-| power at tt (mW) | at most 65 mW | 54.8 |  |  |  |  |
+| power at tt (mW) | at most 65 mW | 61.5 |  |  |  |  |
 | highest Vce at 2.625 V (V) | at most 1.5 V | 1.28 | 1.39 | 1.25 | 1.17 | 1.40 |
 | lowest Vce at 2.375 V (V) |  | 0.39 | 0.37 | 0.41 | 0.37 | 0.39 |
 | states in place through the decoder | 16 | 16 | 16 | 16 | 16 | 16 |
+| base settling after a strobe, worst of 18 nets (ns) |  | 2.68 | 3.22 | 2.44 | 3.85 | 1.83 |
+| beam switching time, state 8 to 12 (ns, `make records`) |  | 2.42 | 2.74 | 2.21 | 3.48 | 1.85 |
 | start-up ratio, worst of three runs and four quantities | 0.9 to 1.1 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 |
 | least bias loop phase margin (deg) | at least 45 deg | 77.5 | 78.1 | 76.6 | 81.8 | 74.4 |
 | least mu, 1 to 200 GHz, 16 states | at least 1 | 1.0016 | 1.0019 | 1.0013 | 1.0019 | 1.0013 |
-| least common-mode mu, 1 to 200 GHz, 16 states | at least 1 | 1.0176 | 1.0214 | 1.0142 | 1.0230 | 1.0135 |
+| least common-mode mu, 1 to 200 GHz, 16 states | at least 1 | 1.0179 | 1.0217 | 1.0145 | 1.0233 | 1.0138 |
 | least mu from 10 GHz up |  | 1.077 | 1.077 | 1.076 | 1.078 | 1.076 |
-| least common-mode mu from 10 GHz up (GHz) |  | 1.419 (135) | 1.417 (10) | 1.385 (138) | 1.491 (10) | 1.330 (138) |
+| least common-mode mu from 10 GHz up (GHz) |  | 1.415 (10) | 1.411 (10) | 1.385 (138) | 1.487 (10) | 1.332 (138) |
 | model against transistors, worst state (deg) | at most 3 deg | 0.86 | 0.72 | 0.90 | 0.78 | 0.78 |
 
 Phase figures are in degrees and gains in dB unless the row says otherwise. The least mu
@@ -249,8 +254,10 @@ the coupling capacitors, and the differential mu from 10 GHz up lies at 10 GHz i
 From 50 to 70 GHz the common-mode mu is 3.2 or more. The I/Q phase difference between
 states 4 and 0 is 88.5 to 91.5 degrees over the corners and the I/Q amplitude ratio
 -0.18 to +1.00 dB. The fixed-seed mismatch run (30 samples at tt, same run) gives 2.41
-to 6.13 degrees of RMS phase error at 60 GHz against the 13 degrees of its row. The base
-nets settle within 5 mV in 6.6 to 10.9 ns after a strobe. The floating-load kick's
+to 6.27 degrees of RMS phase error at 60 GHz against the 13 degrees of its row. The base
+row is the function bench's, through the decoder with one clock period a state, and the
+switching row is the output's phase within 1 degree and gain within 0.1 dB after the
+largest jump. The floating-load kick's
 common-mode ring (`make records`) falls to under 1e-5 of itself in 1 ns at four corners
 in states 0 and 8; at slow_hot the record held no ring larger than the rest of it, so
 that bench gave no ratio there, and doc/records.rst lists it as a failure of the run.
@@ -360,3 +367,7 @@ for ihp-sg13g2 into build/flow. The decoder's testbench runs with
 The full sign-off over corners and the mismatch run, as CI runs it, is `bash .ci/run`.
 It signs off signoff/onevane.toml (every row, with the array extracted) and
 signoff/vga_array.toml (the drawn array's DRC, LVS and its row).
+It prints the number of cores and each configuration's wall and CPU time. The start-up
+bench at fast_hot sets the wall time: its 10 ms ramp crawls there and took 48 minutes
+in a clean-clone sign-off (doc/failures.rst), against about 3 minutes at the other
+corners.
