@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import spicedata, states
-from measure.post import report, run_folder
+from measure.post import positive, report, run_folder
 from measure.spicedata import MeasureError
 
 FREQUENCY = 60e9
@@ -180,13 +180,6 @@ def switching(directory, periods, settled, frequency=FREQUENCY):
 
     figures = {"switch_time_ns": worst(times) * 1e9, **figures}
     return figures
-
-
-def positive(text):
-    value = float(text)
-    if not value > 0:
-        raise argparse.ArgumentTypeError(f"{text} is not a positive number")
-    return value
 
 
 def parse(argv):
