@@ -40,7 +40,7 @@ xcd out gnd cap_cmim w=52u l=52u $ 4 pf decoupling
 * input pair and mirror
 xmfb x fb tail gnd sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ as in rail_buffer
 xmref g ref tail gnd sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ same as xmfb
-xmload x x vcc vcc sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ low vsg keeps the pair saturated with its gates 0.26 v below vcc
+xmload x x vcc vcc sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ low vsg keeps the pair saturated with its gates 0.22 v or more below vcc
 xmout g x vcc vcc sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ same as xmload
 xmtail tail nbias gnd gnd sg13_hv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 10 ua
 
@@ -51,7 +51,7 @@ xmtail tail nbias gnd gnd sg13_hv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u 
 * sourcing and the sink sinking, with the gm of their 1.2 ma. the loop only holds the level.
 xmpass out g vcc vcc sg13_hv_pmos w=640u l=0.5u ng=64 as=124.6p ad=121.6p ps=684.9u pd=664.3u $ wide for gm near weak inversion, gate within 1 v of vcc at the 0.22 v drop of the cold corner
 xrz out comp gnd rppd w=1u l=16u $ moves the miller zero into the left half-plane
-xcc comp g cap_cmim w=52u l=52u $ 4 pf, three times the pass gate, so the gate follows the rail above the loop's bandwidth
+xcc comp g cap_cmim w=52u l=52u $ 4 pf, about three times the pass gate, so the gate follows the rail above the loop's bandwidth
 xcd out gnd cap_cmim w=20u l=20u $ 0.6 pf; a larger reservoir lengthens the recovery more than it shrinks the kick
 
 * sink
@@ -60,7 +60,7 @@ xmpd pd pd vcc vcc sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.
 xmpf sb pd vcc vcc sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ same as xmpd
 xmsb sb sb gnd gnd sg13_hv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ replica of one sink unit
 xrb sb sg gnd rhigh w=0.5u l=20u $ 59 kohm, with xcs 120 ns: long against a strobe's recovery
-xcs out sg cap_cmim w=36u l=36u $ 2 pf, twice the sink gate, ties the gate to the rail
+xcs out sg cap_cmim w=36u l=36u $ 2 pf, above the sink gate's 1.4 pf, ties the gate to the rail
 xmsink out sg gnd gnd sg13_hv_nmos w=600u l=0.5u ng=60 as=117p ad=114p ps=643.4u pd=622.8u $ 60 units, 1.2 ma
 .ends switch_rail
 
