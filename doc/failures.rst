@@ -697,7 +697,10 @@ decoder, the bases settle in 2.59, 3.20, 2.32, 3.93 and 1.76 ns after 0 to 8, in
 step of one cell. The bias loops' least phase margin is unchanged (74.4 to 81.8 degrees,
 the rails' own 79.3 to 84.2). The power at tt rose from 54.8 to 61.5 mW, and the strobe's
 ripple on the on-chip vcc at tt from 6.0 to 12.3 mV. The function bench now holds each
-state one clock period.
+state one clock period. The switching bench, which times the output's phase and gain
+rather than the bases, read 3.04, 3.79, 2.84, 4.30 and 2.53 ns (worst of its three
+transitions) on the released rails and 2.42, 2.74, 2.21, 3.48 and 1.85 ns on these, at
+the five corners in the order above.
 
 Start-up slow ramp that crawls at fast_hot
 ------------------------------------------
