@@ -34,16 +34,21 @@ def write(path, columns):
     path.write_text("\n".join(lines) + "\n")
 
 
-def run(capsys, bench, directory, *options):
-    code = post.main([bench, "--dir", str(directory), *options])
-    out, err = capsys.readouterr()
+def printed_figures(out):
+    """The 'name = value' lines of a measurement's output, which may hold no other '='."""
     figures = {}
     for line in out.splitlines():
         if "=" in line:
             match = FIGURE.fullmatch(line)
             assert match, f"stray line with '=': {line}"
             figures[match[1]] = float(match[2])
-    return code, figures, err
+    return figures
+
+
+def run(capsys, bench, directory, *options):
+    code = post.main([bench, "--dir", str(directory), *options])
+    out, err = capsys.readouterr()
+    return code, printed_figures(out), err
 
 
 def fails(capsys, bench, directory, message, *options):

@@ -1,16 +1,14 @@
-import re
 
 import numpy as np
 import pytest
 
 from measure import switching, tone
 from measure.spicedata import MeasureError
-from test_measure_post import write
+from test_measure_post import printed_figures, write
 
 FREQUENCY = 60e9
 OMEGA = 2 * np.pi * FREQUENCY
 FIRST, HOLD, CLOCK = 2e-9, 8e-9, 2e-9
-FIGURE = re.compile(r"(\w+) = (\S+)")
 
 
 def state_phase(state):
@@ -72,13 +70,7 @@ def expected(phase_step, phase_tau, gain_tau, error, hold=HOLD):
 def run(capsys, folder, *options):
     code = switching.main(["--dir", str(folder), *options])
     out, err = capsys.readouterr()
-    figures = {}
-    for line in out.splitlines():
-        if "=" in line:
-            match = FIGURE.fullmatch(line)
-            assert match, f"stray line with '=': {line}"
-            figures[match[1]] = float(match[2])
-    return code, figures, out, err
+    return code, printed_figures(out), out, err
 
 
 def fails(capsys, folder, message, *options):
